@@ -1,0 +1,56 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
+XSCHEM_HOME := $(HOME)/.xschem
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+RTL := rtl/imacyc_ctrl.sv
+COSIM := sim/imacyc_ctrl_cosim.sv
+
+.PHONY: all netlist rtl sim test unit rtl-test signoff clean
+
+all: netlist rtl
+
+# Schematics to SPICE
+# Every netlist is remade, because a parent depends on its children's symbols.
+netlist: | build/xschem $(XSCHEM_HOME)
+	@for sch in $(SCHEMATICS); do \
+	  name=$$(basename $$sch .sch); \
+	  xschem -n -s -q -x --rcfile xschem/xschemrc \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o build/xschem -N $$name.spice $$sch >build/xschem/$$name.log 2>&1 \
+	    && test -s build/xschem/$$name.spice \
+	    || { cat build/xschem/$$name.log; echo "xschem failed on $$sch"; exit 1; }; \
+	done
+	@echo "netlisted $(words $(SCHEMATICS)) schematics into build/xschem"
+
+# Controller for co-simulation
+rtl: build/rtl/imacyc_ctrl.vvp
+
+build/rtl/imacyc_ctrl.vvp: $(RTL) $(COSIM) | build/rtl
+	iverilog -g2012 -Wall -o $@ -s imacyc_ctrl_cosim $(RTL) $(COSIM)
+
+build/xschem build/rtl $(XSCHEM_HOME):
+	mkdir -p $@
+
+# Eight levels at the typical corner
+sim: all
+	$(SIGNOFF) sim signoff/imacyc.toml levels --corner tt
+
+# Short tests, then the whole sign-off
+unit:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+rtl-test: | build/rtl
+	iverilog -g2012 -Wall -o build/rtl/ctrl_tb.vvp -s imacyc_ctrl_tb $(RTL) tests/rtl/imacyc_ctrl_tb.sv
+	vvp -n build/rtl/ctrl_tb.vvp
+
+signoff: all
+	$(SIGNOFF) run signoff/imacyc.toml -j $(JOBS)
+	@echo "signoff/pending:"; cat signoff/pending
+
+test: all unit rtl-test signoff
+
+clean:
+	rm -rf build
