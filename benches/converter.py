@@ -1,0 +1,206 @@
+"""Whole-converter transients in ngspice, run side by side, with the raw words read at VALID."""
+
+import concurrent.futures
+import dataclasses
+import math
+import os
+import pathlib
+import re
+import subprocess
+
+import numpy
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+ASSEMBLY = ROOT / "spice" / "imacyc.spice"
+FIXTURE = ROOT / "benches" / "fixture.spice"
+LEAVES = ("imacyc_ota", "imacyc_cmfb", "imacyc_bias", "imacyc_comp", "imacyc_ladder", "imacyc_clkgen", "imacyc_sampler")
+
+# Schedule seen from the bench. RST_N is released just after rising edge 1; the controller clears its
+# synchroniser in two edges and waits eight, so conversion j takes clock 0 at edge 11 + 12 j, samples at the end
+# of that clock, and its word is registered with VALID at edge 23 + 12 j.
+FIRST_EDGE = 20e-9          # as in benches/fixture.spice
+RESET_EDGE = 1
+FIRST_CLOCK0 = 11
+CLOCKS = 12
+SETTINGS_EDGE = 3           # input and calibration lines change here, a conversion ahead
+EDGE = 1e-9
+
+
+# KLU, and XSPICE's bridges allowed the usual truncation-error tolerance rather than trtol = 1
+SPEED = ".options klu xtrtol=7"
+
+
+class SimulationError(RuntimeError):
+    """A run that ngspice could not finish, or that gave no word where one was due."""
+
+
+@dataclasses.dataclass
+class Conversion:
+    level: float = 0.0          # differential input, V
+    short: bool = False         # sample VCM: calibration
+    forced: int = None          # first decision forced to +1, 0 or -1
+
+
+@dataclasses.dataclass
+class Sine:
+    amplitude: float            # differential peak, V
+    cycles: int                 # per record
+    samples: int                # in the whole record
+    first: int = 0              # index of this run's first sample in the record
+
+
+@dataclasses.dataclass
+class Run:
+    name: str
+    conversions: list
+    sine: Sine = None
+
+
+def corner():
+    """Corner values that signoff puts in the environment of a command bench."""
+    try:
+        return {name: float(os.environ[f"SIGNOFF_{name.upper()}"]) for name in ("vdd", "vddd", "vrefp", "vrefn", "vcm", "vcmi", "fclk")}
+    except KeyError as missing:
+        raise SimulationError(f"{missing} is not set: run this through signoff, which sets the corner") from None
+
+
+def edge(index, values):
+    return FIRST_EDGE + index / values["fclk"]
+
+
+def sample_time(conversion, values):
+    """End of clock 0 of this conversion, where the input gates open."""
+    return edge(FIRST_CLOCK0 + CLOCKS * conversion + 1, values)
+
+
+def read_time(conversion, values):
+    return edge(FIRST_CLOCK0 + CLOCKS * (conversion + 1), values) + 0.5 / values["fclk"]
+
+
+def _steps(pairs, start):
+    """PWL text holding each value from its edge on, with 1 ns ramps."""
+    points = [(0.0, start)]
+    for time, value in pairs:
+        points += [(time, points[-1][1]), (time + EDGE, value)]
+    return " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
+
+
+def _leaf_free(path):
+    """A netlist with the leaf cells' own definitions taken out, since the cells' netlists come from signoff."""
+    text = path.read_text()
+    for name in LEAVES:
+        text = re.sub(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n", "", text)
+    return text
+
+
+def _kit_cells(text, defined):
+    """The kit's standard-cell subcircuits that the text uses and nothing defines yet."""
+    wanted = set(re.findall(r"(?i)\b(sky130_fd_sc_hd__\w+)\s*$", text, re.M)) - defined
+    if not wanted:
+        return ""
+    library = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    bodies = {match.group(1).lower(): match.group(0) for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)\s.*?^\.ends\b[^\n]*\n", library.read_text())}
+    if missing := [name for name in wanted if name.lower() not in bodies]:
+        raise SimulationError(f"the kit has no standard cell {missing[0]}")
+    return "\n".join(bodies[name.lower()] for name in sorted(wanted))
+
+
+def _assembly(folder, cells):
+    """The assembly with its includes read in, the kit cells it needs, and the controller's model linked here."""
+    model = folder / "imacyc_ctrl.vvp"
+    if not model.exists():
+        model.symlink_to(ROOT / "build" / "rtl" / "imacyc_ctrl.vvp")
+    parts = []
+    for line in ASSEMBLY.read_text().split("\n"):
+        match = re.match(r"\.include\s+(\S+)", line)
+        parts.append(_leaf_free(ROOT / match[1]) if match else line)
+    text = "\n".join(parts).replace("$ROOT/build/rtl/imacyc_ctrl.vvp", "./imacyc_ctrl.vvp")
+    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", cells + text)}
+    return text + "\n" + _kit_cells(text, defined)
+
+
+def deck(run, values, folder):
+    count = len(run.conversions)
+    vddd, vcm = values["vddd"], values["vcm"]
+    period = 1 / values["fclk"]
+    end = read_time(count - 1, values) + 0.25 * period
+    changes = [edge(SETTINGS_EDGE + CLOCKS * index, values) + 2e-9 for index in range(count)]
+
+    def lines(getter, high):
+        return _steps([(time, high * getter(item)) for time, item in zip(changes, run.conversions)], high * getter(run.conversions[0]))
+
+    text = [f"* imacyc run {run.name}", f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+            _assembly(folder, pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()), FIXTURE.read_text(), "* controls",
+            f"vrst rst_n 0 pwl(0 0 {edge(RESET_EDGE, values) + 5e-9:.6e} 0 {edge(RESET_EDGE, values) + 5e-9 + EDGE:.6e} {{vddd}})",
+            "vpd pd 0 0",
+            f"vshort short 0 pwl({lines(lambda item: item.short, vddd)})",
+            f"vforce force 0 pwl({lines(lambda item: item.forced is not None, vddd)})",
+            f"vfup fup 0 pwl({lines(lambda item: item.forced == 1, vddd)})",
+            f"vfdn fdn 0 pwl({lines(lambda item: item.forced == -1, vddd)})",
+            "* input"]
+    if run.sine:
+        sine = run.sine
+        frequency = sine.cycles / sine.samples * values["fclk"] / CLOCKS
+        # Sample n of the record falls at phase 2 pi n cycles / samples; the first sample of this run is sine.first.
+        phase = 360 * ((sine.first * sine.cycles / sine.samples - frequency * sample_time(0, values)) % 1)
+        for side, sign in (("p", 1), ("n", -1)):
+            text.append(f"vin{side} in{side}_source 0 sin({vcm} {sign * sine.amplitude / 2:.6g} {frequency:.9g} 0 0 {phase:.6f})")
+    else:
+        for side, sign in (("p", 1), ("n", -1)):
+            text.append(f"vin{side} in{side}_source 0 pwl({lines(lambda item: vcm + sign * item.level / 2, 1)})")
+
+    words = " ".join(f"raw{bit}" for bit in range(19, -1, -1))
+    text += ["", SPEED, f".tran 0.5n {end:.6e}", ".control", f"save valid {words}", "run",
+             f"wrdata words.txt valid {words}", ".endc", ".end", ""]
+    return "\n".join(text)
+
+
+def words_at(path, times, vddd, name):
+    """Raw words from a wrdata table of VALID and RAW19 to RAW0, read at the given times; VALID must be high there."""
+    try:
+        table = numpy.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"{name}: {path} is not a table of numbers ({error})") from None
+    if table.shape[1] != 42 or len(table) < 2:
+        raise SimulationError(f"{name}: {path} has {table.shape[1]} columns and {len(table)} rows, not 42 columns")
+
+    def level(column, time):
+        index = min(numpy.searchsorted(table[:, 0], time), len(table) - 1)
+        return table[index, 2 * column + 1] > vddd / 2
+
+    found = []
+    for index, time in enumerate(times):
+        if not table[0, 0] <= time <= table[-1, 0] or not level(0, time):
+            raise SimulationError(f"{name}: VALID is not high at {time * 1e6:.3f} us, where word {index} is due")
+        found.append(sum(int(level(1 + bit, time)) << (19 - bit) for bit in range(20)))
+    return found
+
+
+def simulate(run, values, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck(run, values, folder))
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text(errors="replace")
+    errors = [line for line in text.split("\n") if re.match(r"\s*(Error|ERROR|Fatal)\b|.*simulation\(s\) aborted|.*Timestep too small", line)]
+    if done.returncode or errors or not (folder / "words.txt").exists():
+        raise SimulationError(f"run {run.name} failed (exit {done.returncode}): {errors[:2]}; see {folder / 'run.log'}")
+    return words_at(folder / "words.txt", [read_time(index, values) for index in range(len(run.conversions))], values["vddd"], f"run {run.name}")
+
+
+def simulate_all(runs, folder=None, jobs=None):
+    """{run name: [raw words]}. Every run has its own folder and one ngspice thread."""
+    values = corner()
+    folder = pathlib.Path(folder or os.environ.get("SIGNOFF_DIR", "build/converter"))
+    jobs = jobs or min(len(runs), int(os.environ.get("IMACYC_JOBS", "4")))
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+        futures = {run.name: pool.submit(simulate, run, values, folder / run.name) for run in runs}
+    return {name: future.result() for name, future in futures.items()}
+
+
+def seconds(conversions, values):
+    return read_time(conversions - 1, values) + 0.25 / values["fclk"]
+
+
+def log_figure(name, value, digits=6):
+    print(f"{name} = {value:.{digits}g}" if isinstance(value, float) and math.isfinite(value) else f"{name} = {value}")

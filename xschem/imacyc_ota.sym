@@ -1,0 +1,56 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+T {Generated from tools/blocks/ota.py by make schematics. Edit the generator, not this file.} -130 -80 0 0 0.15 0.15 {hide=instance}
+L 4 -130 -20 130 -20 {}
+L 4 -130 220 130 220 {}
+L 4 -130 -20 -130 220 {}
+L 4 130 -20 130 220 {}
+T {@symname} -60 230 0 0 0.3 0.3 {}
+T {@name} 135 -42 0 0 0.2 0.2 {}
+B 5 -152.5 -2.5 -147.5 2.5 {name=VDDA dir=inout}
+L 4 -150 0 -130 0 {}
+T {VDDA} -125 -4 0 0 0.2 0.2 {}
+B 5 -152.5 17.5 -147.5 22.5 {name=VSS dir=inout}
+L 4 -150 20 -130 20 {}
+T {VSS} -125 16 0 0 0.2 0.2 {}
+B 5 -152.5 37.5 -147.5 42.5 {name=INP dir=in}
+L 4 -150 40 -130 40 {}
+T {INP} -125 36 0 0 0.2 0.2 {}
+B 5 -152.5 57.5 -147.5 62.5 {name=INN dir=in}
+L 4 -150 60 -130 60 {}
+T {INN} -125 56 0 0 0.2 0.2 {}
+B 5 147.5 -2.5 152.5 2.5 {name=OUTP dir=out}
+L 4 150 0 130 0 {}
+T {OUTP} 125 -4 0 1 0.2 0.2 {}
+B 5 147.5 17.5 152.5 22.5 {name=OUTN dir=out}
+L 4 150 20 130 20 {}
+T {OUTN} 125 16 0 1 0.2 0.2 {}
+B 5 -152.5 77.5 -147.5 82.5 {name=CMC dir=in}
+L 4 -150 80 -130 80 {}
+T {CMC} -125 76 0 0 0.2 0.2 {}
+B 5 -152.5 97.5 -147.5 102.5 {name=VCM dir=in}
+L 4 -150 100 -130 100 {}
+T {VCM} -125 96 0 0 0.2 0.2 {}
+B 5 -152.5 117.5 -147.5 122.5 {name=PD dir=in}
+L 4 -150 120 -130 120 {}
+T {PD} -125 116 0 0 0.2 0.2 {}
+B 5 -152.5 137.5 -147.5 142.5 {name=IP1 dir=in}
+L 4 -150 140 -130 140 {}
+T {IP1} -125 136 0 0 0.2 0.2 {}
+B 5 -152.5 157.5 -147.5 162.5 {name=IP2 dir=in}
+L 4 -150 160 -130 160 {}
+T {IP2} -125 156 0 0 0.2 0.2 {}
+B 5 -152.5 177.5 -147.5 182.5 {name=IN1 dir=in}
+L 4 -150 180 -130 180 {}
+T {IN1} -125 176 0 0 0.2 0.2 {}
+B 5 -152.5 197.5 -147.5 202.5 {name=IN2 dir=in}
+L 4 -150 200 -130 200 {}
+T {IN2} -125 196 0 0 0.2 0.2 {}
