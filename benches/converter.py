@@ -26,8 +26,10 @@ SETTINGS_EDGE = 3           # input and calibration lines change here, a convers
 EDGE = 1e-9
 
 
-# KLU, and XSPICE's bridges allowed the usual truncation-error tolerance rather than trtol = 1
-SPEED = ".options klu xtrtol=7"
+# KLU, and the truncation-error and Newton tolerances that left the raw words of a conversion unchanged against
+# reltol = 1e-4 with trtol = 7 (XSPICE would otherwise force trtol = 1). Settling figures use ACCURATE.
+FAST = ".options klu xtrtol=20 reltol=1e-3"
+ACCURATE = ".options klu xtrtol=7"
 
 
 class SimulationError(RuntimeError):
@@ -54,6 +56,13 @@ class Run:
     name: str
     conversions: list
     sine: Sine = None
+    probes: tuple = ()          # nodes inside the converter, written beside the words
+
+
+@dataclasses.dataclass
+class Record:
+    words: list
+    waves: dict                 # node (and "time") -> samples, for the probes
 
 
 def corner():
@@ -119,7 +128,7 @@ def _assembly(folder, cells):
     return text + "\n" + _kit_cells(text, defined)
 
 
-def deck(run, values, folder):
+def deck(run, values, folder, options):
     count = len(run.conversions)
     vddd, vcm = values["vddd"], values["vcm"]
     period = 1 / values["fclk"]
@@ -150,9 +159,21 @@ def deck(run, values, folder):
             text.append(f"vin{side} in{side}_source 0 pwl({lines(lambda item: vcm + sign * item.level / 2, 1)})")
 
     words = " ".join(f"raw{bit}" for bit in range(19, -1, -1))
-    text += ["", SPEED, f".tran 0.5n {end:.6e}", ".control", f"save valid {words}", "run",
-             f"wrdata words.txt valid {words}", ".endc", ".end", ""]
+    probes = " ".join(f"xdut.{node}" for node in run.probes)
+    text += ["", options, f".tran 0.5n {end:.6e}", ".control", f"save valid {words} {probes}", "run",
+             f"wrdata words.txt valid {words}", *[f"wrdata probes.txt {probes}"] * bool(run.probes), ".endc", ".end", ""]
     return "\n".join(text)
+
+
+def read_waves(path, nodes, name):
+    """{"time": ..., node: ...} from a wrdata table of the given nodes."""
+    try:
+        table = numpy.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"{name}: {path} is not a table of numbers ({error})") from None
+    if table.shape[1] != 2 * len(nodes) or len(table) < 2:
+        raise SimulationError(f"{name}: {path} has {table.shape[1]} columns, not {2 * len(nodes)}")
+    return {"time": table[:, 0]} | {node: table[:, 2 * index + 1] for index, node in enumerate(nodes)}
 
 
 def words_at(path, times, vddd, name):
@@ -176,25 +197,27 @@ def words_at(path, times, vddd, name):
     return found
 
 
-def simulate(run, values, folder):
+def simulate(run, values, folder, options=FAST):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck(run, values, folder))
+    (folder / "run.sp").write_text(deck(run, values, folder, options))
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "run.log").read_text(errors="replace")
     errors = [line for line in text.split("\n") if re.match(r"\s*(Error|ERROR|Fatal)\b|.*simulation\(s\) aborted|.*Timestep too small", line)]
     if done.returncode or errors or not (folder / "words.txt").exists():
         raise SimulationError(f"run {run.name} failed (exit {done.returncode}): {errors[:2]}; see {folder / 'run.log'}")
-    return words_at(folder / "words.txt", [read_time(index, values) for index in range(len(run.conversions))], values["vddd"], f"run {run.name}")
+    words = words_at(folder / "words.txt", [read_time(index, values) for index in range(len(run.conversions))], values["vddd"], f"run {run.name}")
+    waves = read_waves(folder / "probes.txt", run.probes, f"run {run.name}") if run.probes else {}
+    return Record(words, waves)
 
 
-def simulate_all(runs, folder=None, jobs=None):
-    """{run name: [raw words]}. Every run has its own folder and one ngspice thread."""
+def simulate_all(runs, folder=None, jobs=None, options=FAST):
+    """{run name: Record}. Every run has its own folder and one ngspice thread."""
     values = corner()
     folder = pathlib.Path(folder or os.environ.get("SIGNOFF_DIR", "build/converter"))
     jobs = jobs or min(len(runs), int(os.environ.get("IMACYC_JOBS", "4")))
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
-        futures = {run.name: pool.submit(simulate, run, values, folder / run.name) for run in runs}
+        futures = {run.name: pool.submit(simulate, run, values, folder / run.name, options) for run in runs}
     return {name: future.result() for name, future in futures.items()}
 
 

@@ -12,18 +12,30 @@ vinp inp_source 0 {vcm + 0.15}
 vinn inn_source 0 {vcm - 0.15}
 
 * Second conversion: clocks 0 to 11 from rising edge 23
-.param from={20n + 23/fclk}
-.param to={20n + 35/fclk}
-.tran 0.1n {20n + 35.5/fclk}
-.meas tran p_vdda avg par('-v(vdda)*i(vdda)') from={from} to={to}
-.meas tran p_vddd avg par('-v(vddd)*i(vddd)') from={from} to={to}
-.meas tran p_vrefp avg par('-v(vrefp_source)*i(vvrefp)') from={from} to={to}
-.meas tran p_vrefn avg par('-v(vrefn_source)*i(vvrefn)') from={from} to={to}
-.meas tran p_vcm avg par('-v(vcm_source)*i(vvcm)') from={from} to={to}
-.meas tran p_vcmi avg par('-v(vcmi_source)*i(vvcmi)') from={from} to={to}
-.meas tran active_mw param='(p_vdda + p_vddd + p_vrefp + p_vrefn + p_vcm + p_vcmi)*1e3'
+.csparam period={1/fclk}
+.options klu xtrtol=20 reltol=1e-3
+.tran 0.5n {20n + 35.5/fclk}
 .control
 save vdda vddd vrefp_source vrefn_source vcm_source vcmi_source vdda#branch vddd#branch vvrefp#branch vvrefn#branch vvcm#branch vvcmi#branch
 run
+let start = 20n + 23 * period
+let stop = 20n + 35 * period
+let p_vdda_w = -v(vdda)*i(vdda)
+meas tran p_vdda avg p_vdda_w from=$&start to=$&stop
+let p_vddd_w = -v(vddd)*i(vddd)
+meas tran p_vddd avg p_vddd_w from=$&start to=$&stop
+let p_vrefp_w = -v(vrefp_source)*i(vvrefp)
+meas tran p_vrefp avg p_vrefp_w from=$&start to=$&stop
+let p_vrefn_w = -v(vrefn_source)*i(vvrefn)
+meas tran p_vrefn avg p_vrefn_w from=$&start to=$&stop
+let p_vcm_w = -v(vcm_source)*i(vvcm)
+meas tran p_vcm avg p_vcm_w from=$&start to=$&stop
+let p_vcmi_w = -v(vcmi_source)*i(vvcmi)
+meas tran p_vcmi avg p_vcmi_w from=$&start to=$&stop
+let active_mw = (p_vdda + p_vddd + p_vrefp + p_vrefn + p_vcm + p_vcmi) * 1e3
+let analog_mw = p_vdda * 1e3
+let logic_buffers_mw = p_vddd * 1e3
+let references_mw = (p_vrefp + p_vrefn + p_vcm + p_vcmi) * 1e3
+print active_mw analog_mw logic_buffers_mw references_mw
 .endc
 .end

@@ -12,11 +12,15 @@ vfdn fdn 0 0
 vinp inp_source 0 {vcm + 0.15}
 vinn inn_source 0 {vcm - 0.15}
 
-.tran 0.1n 2u
-.meas tran analog_ua avg par('-i(vdda)*1e6') from=1u to=2u
-.meas tran logic_ua avg par('-i(vddd)*1e6') from=1u to=2u
+.options klu xtrtol=20 reltol=1e-3
+.tran 0.5n 2u
 .control
 save vdda#branch vddd#branch
 run
+meas tran vdda_current avg i(vdda) from=1u to=2u
+meas tran vddd_current avg i(vddd) from=1u to=2u
+let analog_ua = -vdda_current * 1e6
+let logic_ua = -vddd_current * 1e6
+print analog_ua logic_ua
 .endc
 .end

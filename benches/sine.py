@@ -14,7 +14,8 @@ def main():
     sines = [converter.Run(f"sine{index}", [converter.Conversion()] * per_run,
                            converter.Sine(AMPLITUDE, CYCLES, SAMPLES, first=index * per_run)) for index in range(RUNS)]
     calibrating = converter.Run("calibration", [converter.Conversion(short=True, forced=forced) for forced in calibration.FORCED])
-    words = converter.simulate_all([calibrating] + sines, jobs=RUNS + 1)
+    records = converter.simulate_all([calibrating] + sines, jobs=RUNS + 1)
+    words = {name: record.words for name, record in records.items()}
 
     coefficients = calibration.solve(dict(zip(calibration.FORCED, ([word] for word in words["calibration"]))))
     codes = [coefficients.code(word) for run in sines for word in words[run.name]]

@@ -16,12 +16,16 @@ vfdn fdn 0 0
 vinp inp_source 0 {vcm + 0.15}
 vinn inn_source 0 {vcm - 0.15}
 
-.tran 0.1n {20n + 52.75/fclk}
-.meas tran valid_rise when v(valid)={vddd/2} rise=1
-.meas tran first_code_us param='(valid_rise - tpd)*1e6'
+.options klu xtrtol=20 reltol=1e-3
+.tran 0.5n {20n + 52.75/fclk}
+.csparam release={tpd}
+.csparam half_supply={vddd/2}
 .control
 save valid raw19 raw18 raw17 raw16 raw15 raw14 raw13 raw12 raw11 raw10 raw9 raw8 raw7 raw6 raw5 raw4 raw3 raw2 raw1 raw0
 run
+meas tran valid_rise when v(valid)=$&half_supply rise=1
+let first_code_us = (valid_rise - release) * 1e6
+print first_code_us
 wrdata words.txt valid raw19 raw18 raw17 raw16 raw15 raw14 raw13 raw12 raw11 raw10 raw9 raw8 raw7 raw6 raw5 raw4 raw3 raw2 raw1 raw0
 .endc
 .end

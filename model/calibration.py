@@ -6,6 +6,7 @@ set by convention, (D+ + D-)/2 = (g - 1) * FULL_SCALE, so that plus and minus fu
 """
 
 import dataclasses
+import math
 
 from . import raw
 
@@ -59,7 +60,8 @@ class Calibration:
                    for position, decision in enumerate(decisions, start=1) if decision)
 
     def code(self, word):
-        level = round(CODES / 2 + self.value(raw.decode(word)) / LSB)
+        """Zero input sits between codes 511 and 512, so that both ends of the raw range reach 0 and 1023; halves round up."""
+        level = math.floor((CODES - 1) / 2 + self.value(raw.decode(word)) / LSB + 0.5)
         return min(max(level, 0), CODES - 1)
 
 

@@ -129,12 +129,17 @@ class Codes(unittest.TestCase):
     def test_ends_clip(self):
         self.assertEqual(self.ideal.code(raw.encode([1] * 10)), 1023)
         self.assertEqual(self.ideal.code(raw.encode([-1] * 10)), 0)
+        # With g < 2 the ten weights sum to less than full scale; the ends must still reach 0 and 1023.
+        short = calibration.Calibration(gain=1.9479, step_up=0.7583, step_down=0.7583)
+        self.assertEqual(short.code(raw.encode([1] * 10)), 1023)
+        self.assertEqual(short.code(raw.encode([-1] * 10)), 0)
 
     def test_known_word(self):
-        # d1 = +1 and d2 = -1: 0.4 V - 0.2 V = 0.2 V, which is code 512 + 128
+        # d1 = +1 and d2 = -1: 0.4 V - 0.2 V = 0.2 V, which is 128 codes above 511.5
         word = raw.encode([1, -1] + [0] * 8)
         self.assertEqual(self.ideal.code(word), 640)
-        self.assertEqual(self.ideal.code(raw.encode([0] * 10)), 512)
+        self.assertEqual(self.ideal.code(raw.encode([0, 0, 1] + [0] * 7)), 576)
+        self.assertEqual(self.ideal.code(raw.encode([0, 0, -1] + [0] * 7)), 448)
 
     def test_signed_steps(self):
         lopsided = calibration.Calibration(gain=2.0, step_up=0.8, step_down=0.4)
@@ -146,7 +151,7 @@ class Codes(unittest.TestCase):
         truth = calibration.Calibration(1.95, 0.765, 0.755)
         for level in numpy.linspace(-0.79, 0.79, 41):
             code = truth.code(raw.encode(stage.convert(level)))
-            self.assertLessEqual(abs(code - (512 + level / calibration.LSB)), 1.2, msg=f"{level:.3f} V")
+            self.assertLessEqual(abs(code - (511.5 + level / calibration.LSB)), 1.2, msg=f"{level:.3f} V")
 
 
 if __name__ == "__main__":
