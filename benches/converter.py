@@ -26,10 +26,9 @@ SETTINGS_EDGE = 3           # input and calibration lines change here, a convers
 EDGE = 1e-9
 
 
-# KLU, and the truncation-error and Newton tolerances that left the raw words of a conversion unchanged against
-# reltol = 1e-4 with trtol = 7 (XSPICE would otherwise force trtol = 1). Settling figures use ACCURATE.
-FAST = ".options klu xtrtol=20 reltol=1e-3"
-ACCURATE = ".options klu xtrtol=7"
+# KLU, and the usual truncation-error tolerance for the XSPICE parts, which would otherwise force trtol = 1.
+# reltol stays at the configuration's 1e-4: at 1e-3 the calibrated radix moved by 0.27%.
+OPTIONS = ".options klu xtrtol=7"
 
 
 class SimulationError(RuntimeError):
@@ -197,7 +196,7 @@ def words_at(path, times, vddd, name):
     return found
 
 
-def simulate(run, values, folder, options=FAST):
+def simulate(run, values, folder, options=OPTIONS):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck(run, values, folder, options))
     with open(folder / "run.log", "w") as log:
@@ -211,7 +210,7 @@ def simulate(run, values, folder, options=FAST):
     return Record(words, waves)
 
 
-def simulate_all(runs, folder=None, jobs=None, options=FAST):
+def simulate_all(runs, folder=None, jobs=None, options=OPTIONS):
     """{run name: Record}. Every run has its own folder and one ngspice thread."""
     values = corner()
     folder = pathlib.Path(folder or os.environ.get("SIGNOFF_DIR", "build/converter"))

@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, by reading it against the specification and working concrete
-cases through it. A second reading added the cases C1 to C4. Each row gives the failing case, its severity, the fix
-and the test or run that now covers it. Where the part is not built yet, the row says so, and the item stands in
+cases through it (R1 to R14). A second reading of the plan added the cases C1 to C4, and the first whole-converter
+runs found S1. Each row gives the failing case, its severity, the fix and the test or run that now covers it. Bench
+names are those of ``signoff/imacyc.toml``; where the part is not built yet, the row says so, and the item stands in
 ``signoff/pending``.
 
 .. list-table::
@@ -20,8 +21,10 @@ and the test or run that now covers it. Where the part is not built yet, the row
        sampling and clock 1 clamped the flip-around output; the calibration force had no path to the switch.
      - high
      - DAC switch = P2 AND AMP AND (forced or latched decision), inside the clock generator.
-     - ``frontend`` deck at every corner: B2P-B2N against the input at the end of clock 0, the flip-around output
-       in clock 1 at +-0.7 V, and r1 of forced conversions against -D+ and +D-.
+     - ``levels`` at every corner, rows ``sampling_path``, ``flip_around`` and ``forced_residue``: B2P-B2N against
+       the input at the end of clock 0 and the flip-around output at the end of clock 1 for levels up to +-0.77 V,
+       and r1 of the forced conversions against -D+ and +D- from calibration. The same runs count DAC pulses outside
+       clocks 2 to 10 (``switch_phases``).
    * - R2
      - With C1 = C2 the back end follows residues only to D/(g - 1), about D, so a 3 mV OTA offset sent the forced
        record over range.
@@ -48,7 +51,8 @@ and the test or run that now covers it. Where the part is not built yet, the row
        in power-down.
      - high
      - PD disables the injector and forces its sense node off; the start-up senses a level.
-     - ``powerdown`` at ff_hot, ``startup`` from PD release at every corner.
+     - ``powerdown`` at ff_hot, ``startup`` from PD release at every corner. The bias block draws 4 to 8 nA in PD
+       at ff_hot (scratch run); the converter's 3.9 uA there comes from the clock generator's leakage.
    * - R6
      - An asynchronous PD released just after a rising edge made the first code come at 2.00 to 2.17 us.
      - high
@@ -74,17 +78,22 @@ and the test or run that now covers it. Where the part is not built yet, the row
      - An OTA input common mode of 0.8 V left no tail headroom at ss_cold.
      - medium
      - PMOS input pair at VCMI = 0.45 V.
-     - ``ota_op`` at every corner: every OTA device at least 50 mV past saturation.
+     - ``ota_op`` at every corner (row ``ota_saturation``): every OTA device at least 50 mV past saturation, the
+       power-down switches and the two deliberately triode halves of the self-cascode bias stacks aside.
    * - R11
      - The decision reached C2 about 0.3 ns after P2E, while C2's top plate was still on the summing node.
      - high
      - Each decision passes a latch that opens only after P2 has fallen.
-     - ``settle`` with the comparators driving C2 and d toggling: held output against the residue at P2E.
+     - ``settle`` at every corner with the comparators driving C2 and d toggling every cycle, row ``hold_shift``:
+       held output against the residue at P2E. Missed at 2.3 mV (tt), the rest of S1, which tracks the decision and
+       is measured by calibration as part of D+ and D-.
    * - R12
      - P1 and P2 mode lines launched on one edge opened a phase in the wrong mode, depending on bridge delays.
      - medium
      - Every mode line is retimed by a latch transparent while its phase is low; bridge delays are set.
-     - ``frontend`` at every corner counts switch-line pulses outside their phase; ``clkgen`` at block level.
+     - ``levels`` at every corner, row ``switch_phases``: every switch line against the table in the middle of each
+       phase, and no two conflicting switches closed together for more than 50 ps. ``clkgen`` checks the same at
+       block level (run by hand).
    * - R13
      - The sine run alone exceeded the run limit, and CI took twice the planned CPU time.
      - medium
@@ -119,3 +128,10 @@ and the test or run that now covers it. Where the part is not built yet, the row
      - high
      - The PD synchroniser is set asynchronously and released synchronously.
      - Short-pulse case in ``tests/rtl/imacyc_ctrl_tb.sv``.
+   * - S1
+     - The comparators fired at the fall of P2E, 0.06 ns after C3's sampling switch opened. Their kickback (about
+       17 mV on the outputs) was partly sampled by C3 and left the summing nodes 6 mV off when T12X opened, so the
+       held residue moved by 7 mV (``settle`` at tt).
+     - medium
+     - LATCH rises with the fall of P2, after T12X has opened, so the kickback moves no stored charge.
+     - ``settle``, row ``hold_shift`` (7.0 mV before, 2.3 mV after).

@@ -2,19 +2,121 @@ Design failures
 ===============
 
 Each entry is a failure met while designing, with its cause and the fix. Figures name the run that showed them.
+Runs are ``signoff sim signoff/imacyc.toml BENCH --corner CORNER`` on the schematic netlists unless a scratch deck
+is named.
 
-Calibration
------------
+Stage and calibration
+---------------------
 
 Forced record pinned at its edge with C2/C1 = 0.96
-   With the stage's OTA offset at its 5 mV budget, the forced d1 = -1 record starts 1.8 mV below the back end's
-   upper fixed point, so d2 to d10 all come out +1 and the record is rejected as out of range. The offset is static,
-   so every repeat is rejected too. The cause is that the offset enters twice per cycle (hold and resample) and moves
-   the fixed point by 2g times the offset, which the 32 mV margin between D and full scale does not cover. C2/C1 is
-   now 0.95 (g = 1.95, D = 0.76 V), which leaves 40 mV of margin and keeps a 5 mV offset 9.7 mV away from the edge.
-   Shown by ``tests/test_calibration.py`` (``RangeMargin``).
+   With the OTA offset at its 5 mV budget, the forced d1 = -1 record starts 1.8 mV below the back end's upper fixed
+   point, so d2 to d10 all come out +1 and the record is rejected as out of range, at every repeat. The offset enters
+   twice per cycle (hold and resample) and moves the fixed point by 2g times the offset, which the 32 mV between D
+   and full scale does not cover. C2/C1 is now 0.95 (g = 1.95, D = 0.76 V), which keeps a 5 mV offset 9.7 mV away
+   from the edge. Shown by ``RangeMargin`` in ``tests/test_calibration.py``.
 
 Out-of-range test rejected good records
    A group was first rejected when any one conversion had d2 to d10 all equal. Dithered records near the edge of the
    range, which are valid, then failed at g = 1.97. A residue that really left the range does so in every
    conversion, so a group is now rejected only when all its conversions are pinned.
+
+No code 0 at the bottom of the range
+   With g < 2 the ten weights add up to 511.35 LSB each way, so with zero input at code 512 the lowest reachable code
+   was 1 (``levels`` at tt, -0.85 V gave code 1). Zero input now sits between codes 511 and 512, which puts the
+   ends at 0 and 1023.
+
+OTA and MDAC
+------------
+
+Gain too low at the residue ends
+   A plain folded cascode gave 52 to 58 dB with the outputs at 0.4 V and 1.2 V, because low-Vt PMOS have a gm*ro of
+   10 to 20 and 0.4 V leaves little room for two NMOS. Regular-Vt PMOS at low current density and gain-boosted NMOS
+   cascodes give 81 to 82 dB (scratch operating-point decks at tt and ss_cold).
+
+Bias node out of range
+   A regular PMOS diode fed from the bias block sat near 0.45 V at ss_cold, outside the block's output range. VBP and
+   VCP are now made inside the OTA from NMOS copies of VBN.
+
+Booster resonance
+   The loop gain peaked at 1.5 near 220 MHz with -184 degrees of phase, from the booster's mirror pole near 110 MHz.
+   A smaller mirror and cascode and 50 fF on each booster output removed it (``loop`` at tt).
+
+Charge left on the summing nodes
+   The bottom-plate and DAC gates opened while T12X or T3X were still closed, and their charge stayed on X (about
+   250 fF with the large input pair), giving 10 to 20 mV errors at tt. T12X now opens right after P2E and T3X right
+   after P1E, inside the MDAC. Delaying those two edges by a further 0.25 ns, so that the loop stays closed while C3
+   samples, made it worse (43.6 mV in ``settle``), because the bottom-plate gates then switch into a closed loop.
+
+Comparator kickback sampled into the hold
+   With the comparators firing at the fall of P2E, ``settle`` at tt showed the held residue 7.0 mV away from the
+   residue at P2E. A probe run showed the cause: the comparators fired 0.06 ns after T3V opened, their kickback moved
+   the outputs by about 17 mV, and the loop was still disturbed (X off by 6.4 mV) when T12X opened 0.26 ns later.
+   That charge on X reached C3 in the hold. LATCH now rises with the fall of P2, after T12X has opened, and the shift
+   fell to 2.3 mV. What is left is 1.85 mV times the decision of the amplify that made the residue, so it acts as a
+   change of the DAC step, which calibration measures. The row ``hold_shift`` (0.3 mV) is still missed.
+
+Slow start at ss_cold
+   After power-down release VBP and VCP slewed from VDDA with 8 uA into about 5 pF, while CMC preset at VCM
+   overdrove the sinks and the outputs collapsed. VBP and VCP branches now carry 20 uA and CMC is preset to VCMI.
+
+OTA offset above its budget (open)
+   The low-Vt input pair (100/0.7) gives sigma 2.95 mV and a worst of 7.7 mV over 30 samples at tt (scratch mismatch
+   run), against 5 mV. A 200/1 pair gave 4.47 mV worst of 15 but cost 29% of the amplify crossover.
+
+Bias, comparators and taps
+--------------------------
+
+Bias core stuck at zero current at ss_cold
+   With standard-Vt PMOS (|Vt| about 1.1 V) the injector path needs more than 1.62 V. The core, its mirrors and the
+   sense device are on low-Vt devices now (``startup`` at ss_cold).
+
+Bias outputs moved with their node voltage
+   The PMOS mirror was in triode and the low-Vt cascode had low output resistance, so IP moved 2 to 9% across its
+   range. A 48/1 mirror with a standard-Vt 32/1 cascode holds it to 0.3%.
+
+Power-down leakage from short PMOS
+   ``pfet_01v8`` at L = 0.15 leaks about 57 nA/um at ff_hot with Vgs = 0. The comparators drew 570 nA in PD until
+   every PMOS there went to L = 0.25 (0.9 nA), and the bias drew 66 nA until it got a PMOS header and long-L PD
+   inverters (4 to 8 nA). The clock generator still has about 124 um of such PMOS and many kit cells, and the whole
+   converter draws 3.9 uA in PD at ff_hot (``powerdown``), against 2 uA (open).
+
+Tap difference 189 mV
+   PD switches at both ends of the ladder had unequal resistance. A single wide NMOS at the VREFN end gives 199.1 mV.
+
+Comparator hysteresis of 10 mV
+   The NAND SR latch loaded the StrongARM outputs differently depending on the stored bit. Inverters in front of a
+   NOR latch removed it.
+
+False drift in the start-up bench
+   Trapezoidal integration left slowly decaying currents at constant node voltages, which read as a 1% drift. The
+   bench uses Gear integration.
+
+Clock generator and controller
+------------------------------
+
+Net names that differ only in case
+   A wire capacitor CWp1 next to CWP1, and internal nets p1/p2 next to the ports P1/P2, are the same names to
+   ngspice, which stopped or tied P2 to 0.42 V. Internal names are now distinct.
+
+Keepers fighting the gates
+   Cross-coupled keepers in the drivers overpowered a kit a22oi, so S stayed high and RST low. They were removed, and
+   the mode-latch keepers are L = 4 against wider pass gates, which also let mode lines pass at ss_cold.
+
+Co-simulation
+-------------
+
+Time reversal in the Icarus shim
+   With looser tolerances ngspice rejected steps after Icarus had advanced, and the shim printed "time reversal"
+   errors. The controller and its wrapper now use a 1 ns time precision and every whole-converter run limits the
+   step to 0.5 ns, so a rejected step never reaches back past one Icarus tick.
+
+Output vector wider than 32 bits
+   The Icarus shim stalls on a port wider than 32 bits, so the wrapper has one input vector and two output vectors
+   (mode lines, and RAW with VALID).
+
+Whole-converter runs too slow
+   A conversion first cost about 5 CPU minutes per simulated microsecond. The kit's latches in the clock generator
+   gave way to pass-gate latches, the runs use KLU, and the XSPICE parts get the usual truncation tolerance
+   (xtrtol = 7) instead of the trtol = 1 that XSPICE otherwise forces, which brings it near 2 minutes. Looser
+   settings were tried and dropped: reltol = 1e-3 halved the time again but moved the calibrated radix by 0.27%
+   against reltol = 1e-4 (``levels`` at tt, 1.9442 against 1.9495), and a looser chgtol gave a wrong first decision.

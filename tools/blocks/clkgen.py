@@ -173,7 +173,9 @@ def sheet():
     s.cell("or2_1", "xe4", SMALLEST, A="flip2l", B="amp2l", X="en_x2")
     s.cell("or2_1", "xe5", SMALLEST, A="flip1l", B="hold1l", X="en_o1")
 
-    s.row("gating", "Every line is gated by one inverting gate, so all lines see the same depth from the phases.")
+    s.row("gating", "Every line is gated by one inverting gate, so all lines see the same depth from the phases. "
+          "LATCH follows P2 rather than P2E: the comparators' kickback then lands after C3 has sampled and after "
+          "T12X has isolated the summing nodes, where it moves no stored charge.")
     s.cell("a22oi_1", "xg1", SMALLEST, A1="ph1", A2="samp1l", B1="ph2", B2="samp2l", Y="n_s")
     s.cell("a22oi_1", "xg2", SMALLEST, A1="ph1", A2="short1l", B1="ph2", B2="en_cals2", Y="n_cals")
     s.cell("a22oi_1", "xg3", SMALLEST, A1="ph1", A2="rst1l", B1="ph2", B2="rst2l", Y="n_rst")
@@ -189,7 +191,7 @@ def sheet():
     s.cell("nand2_1", "xg12", SMALLEST, A="ph2", B="en_dn", Y="n_ddn")
     s.cell("nand2_1", "xg13", SMALLEST, A="ph1", B="pdb", Y="n_p1")
     s.cell("nand2_1", "xg14", SMALLEST, A="ph2", B="pdb", Y="n_p2")
-    s.cell("nand2b_1", "xg15", SMALLEST, A_N="ph2ea", B="pdb", Y="n_latch")
+    s.cell("nand2b_1", "xg15", "LATCH rises with the fall of P2, after T12X has opened", A_N="ph2", B="pdb", Y="n_latch")
 
     s.row("switch drivers",
           "A pass gate in the true path matches the extra inverter in the complement path, so each pair crosses "

@@ -1,0 +1,86 @@
+imacyc datasheet
+================
+
+imacyc converts one image-sensor column to 10 bits at 1 MS/s from a 12 MHz clock. One fully differential 1.5-bit
+stage samples the column in clock 0, holds it by flip-around in clock 1, and then amplifies its own residue nine
+times (clocks 2 to 10). Each amplification gives ``g * v - d * D(d)`` with a radix g of about 1.95 (C2/C1 = 19/20)
+and a DAC step D of about 0.76 V. Two StrongARM comparators at plus and minus 200 mV give the ten decisions
+d1 to d10, which the controller packs into RAW. Because g is below 2, every decision is redundant by about 4%, and a
+comparator threshold error of up to about 200 mV costs nothing.
+
+The radix and the two DAC steps are measured, not trimmed. With the input shorted to VCM, the converter runs three
+conversions with d1 forced to +1, 0 and -1. The three must describe the same input, which fixes g (bisection over
+1.90 to 2.05) and D-/D+ (a linear solve); the common scale is set so that plus and minus full scale land on codes 0
+and 1023. The code is then ``511.5 + sum(d_k * D(d_k) * g^-k) / LSB``, rounded and clipped, with a separate weight
+for each sign of each decision. In this release the solve runs in Python (``model/calibration.py``); the
+sequencer that will run it on chip is not built yet.
+
+All figures below come from the schematic netlists (the MDAC is not drawn yet) and name the run that made them.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDDA, VDDD, VSS
+     - supply
+     - analog and logic supplies, 1.62 to 1.98 V, wired apart; ground
+   * - VINP, VINN
+     - in
+     - differential input, 0.4 to 1.2 V each, full scale 1.6 Vpp differential about VCM
+   * - VREFP, VREFN, VCM, VCMI
+     - in
+     - 1.2 V, 0.4 V, 0.8 V and 0.45 V; each needs 20 pF of decoupling at the pin and a source of 50 Ohm or less
+   * - CLK
+     - in
+     - 12 MHz, 0 to VDDA; high is P1, low is P2
+   * - RST_N, PD
+     - in
+     - asynchronous reset (active low) and power-down (active high)
+   * - SHORT, FORCE, FUP, FDN
+     - in
+     - calibration controls, taken once per conversion on the falling CLK edge before clock 0: sample VCM instead
+       of the input, and force d1 to +1 (FUP), -1 (FDN) or 0 (neither)
+   * - RAW[19:0]
+     - out
+     - d1 in RAW[19:18] to d10 in RAW[1:0], each as {QP, QN}: +1 is 11, 0 is 01, -1 is 00
+   * - VALID
+     - out
+     - high for one clock when RAW holds a new word
+
+Timing
+------
+
+A conversion takes clocks 0 to 11 and conversions run back to back. The input is sampled at the end of clock 0.
+RAW and VALID change on the rising edge that starts the next clock 0. After RST_N or PD is released, the controller
+waits two edges to synchronise and eight clocks for the bias and the common-mode loop, so the first word comes
+22 clocks after a release that falls just after a rising edge. A PD pulse of any length restarts that wait, and the
+conversion it cut short gives no VALID.
+
+Power-down stops the bias core and its start-up path, the clock generator and the taps, and presets the OTA outputs
+and the CMFB capacitors. The calibration coefficients live outside the analog blocks and are kept.
+
+Performance
+-----------
+
+PERFORMANCE_TABLE
+
+Area
+----
+
+The MDAC is not drawn yet, so no block has a measured area. The capacitors give a floor: C1, C2 and C3 of both
+sides are 118 units of 2.35 x 2.35 um (about 650 um2 of MIM), and the two 1 pF tap capacitors of the ladder another
+970 um2.
+
+Plots
+-----
+
+``plots/sine_tt.png`` and ``plots/levels_tt.png`` are made by ``tools/plots.py`` from the sine and levels runs of the
+sign-off named in the performance table.
+
+.. image:: plots/sine_tt.png
+.. image:: plots/levels_tt.png
