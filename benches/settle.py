@@ -15,14 +15,15 @@ MARGIN = 0.2e-9             # stop short of the early phase's edge
 
 
 def phase_window(record, values, conversion, clock, start_line, end_line):
-    """(start, end) of one phase: the rise of its phase line and the fall of its early line, inside that clock."""
+    """(start, end) of one phase: the rise of its phase line inside that clock, and the first fall of its early line after it."""
     period = 1 / values["fclk"]
     clock_start = converter.edge(converter.FIRST_CLOCK0 + converter.CLOCKS * conversion + clock, values)
     half = values["vdd"] / 2
     rises = [time for time in waves.crossings(record.waves["time"], record.waves[start_line], half)
              if clock_start <= time < clock_start + period]
+    # the early line falls a gate chain after the clock edge that ends the phase: 1 to 3 ns over the corners
     falls = [time for time in waves.crossings(record.waves["time"], record.waves[end_line], half, rising=False)
-             if rises and rises[0] < time < clock_start + period + 2e-9]
+             if rises and rises[0] < time < rises[0] + 0.75 * period]
     if len(rises) != 1 or not falls:
         raise converter.SimulationError(f"conversion {conversion} clock {clock}: no single {start_line} phase ending on {end_line}")
     return rises[0], falls[0] - MARGIN
