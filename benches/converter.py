@@ -26,9 +26,14 @@ SETTINGS_EDGE = 3           # input and calibration lines change here, a convers
 EDGE = 1e-9
 
 
-# KLU, and the usual truncation-error tolerance for the XSPICE parts, which would otherwise force trtol = 1.
-# reltol stays at the configuration's 1e-4: at 1e-3 the calibrated radix moved by 0.27%.
-OPTIONS = ".options klu xtrtol=7"
+# KLU, and a truncation-error tolerance for the XSPICE parts, which would otherwise force trtol = 1.
+# FAST serves the code benches (levels, sine): against ACCURATE it moved r1 of a forced calibration conversion by
+# 1.25 mV (0.16 %) and took 329 s of CPU instead of more than 1000 s for 4 us at tt. The calibration and the
+# conversions it weights run with the same options, so such an error enters D+ and D- and is solved out; with
+# ACCURATE the levels and sine runs outlast their time limits in a whole sign-off. The settle bench measures
+# tenths of a millivolt and uses ACCURATE, which keeps the configuration's reltol = 1e-4.
+FAST = ".options klu xtrtol=20 reltol=1e-3"
+ACCURATE = ".options klu xtrtol=7"
 
 
 class SimulationError(RuntimeError):
@@ -196,7 +201,7 @@ def words_at(path, times, vddd, name):
     return found
 
 
-def simulate(run, values, folder, options=OPTIONS):
+def simulate(run, values, folder, options=FAST):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck(run, values, folder, options))
     with open(folder / "run.log", "w") as log:
@@ -210,7 +215,7 @@ def simulate(run, values, folder, options=OPTIONS):
     return Record(words, waves)
 
 
-def simulate_all(runs, folder=None, jobs=None, options=OPTIONS):
+def simulate_all(runs, folder=None, jobs=None, options=FAST):
     """{run name: Record}. Every run has its own folder and one ngspice thread."""
     values = corner()
     folder = pathlib.Path(folder or os.environ.get("SIGNOFF_DIR", "build/converter"))

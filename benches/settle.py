@@ -32,7 +32,7 @@ def phase_window(record, values, conversion, clock, start_line, end_line):
 def main():
     values = converter.corner()
     run = converter.Run("steps", [converter.Conversion(level) for level in LEVELS], probes=PROBES)
-    record = converter.simulate_all([run])["steps"]
+    record = converter.simulate_all([run], options=converter.ACCURATE)["steps"]
     time = record.waves["time"]
     residue = record.waves["outp"] - record.waves["outn"]
 
