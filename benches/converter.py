@@ -28,11 +28,12 @@ EDGE = 1e-9
 
 # KLU, and a truncation-error tolerance for the XSPICE parts, which would otherwise force trtol = 1.
 # FAST serves the code benches (levels, sine): against ACCURATE it moved r1 of a forced calibration conversion by
-# 1.25 mV (0.16 %) and took 329 s of CPU instead of more than 1000 s for 4 us at tt. The calibration and the
+# 1.15 mV (0.15 %) and took 427 s of CPU instead of more than 1000 s for 4 us at tt. The calibration and the
 # conversions it weights run with the same options, so such an error enters D+ and D- and is solved out; with
-# ACCURATE the levels and sine runs outlast their time limits in a whole sign-off. The settle bench measures
-# tenths of a millivolt and uses ACCURATE, which keeps the configuration's reltol = 1e-4.
-FAST = ".options klu xtrtol=20 reltol=1e-3"
+# ACCURATE the levels and sine runs outlast their time limits in a whole sign-off. xtrtol stays at 7: at 20 the
+# steps grew to 0.5 ns across a comparator's regeneration and a StrongARM decided a -641 mV residue wrongly at
+# ss_cold. The settle bench measures tenths of a millivolt and uses ACCURATE, which keeps reltol = 1e-4.
+FAST = ".options klu xtrtol=7 reltol=1e-3"
 ACCURATE = ".options klu xtrtol=7"
 
 

@@ -17,7 +17,7 @@ vinp inp_source 0 {vcm + 0.15}
 vinn inn_source 0 {vcm - 0.15}
 
 * the code benches' options (benches/converter.py, FAST): these figures need no tenth of a millivolt
-.options klu xtrtol=20 reltol=1e-3
+.options klu xtrtol=7 reltol=1e-3
 .tran 0.5n {20n + 52.75/fclk}
 .csparam release={tpd}
 .csparam half_supply={vddd/2}

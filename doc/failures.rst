@@ -55,6 +55,17 @@ Comparator kickback sampled into the hold
    fell to 2.3 mV. What is left is 1.85 mV times the decision of the amplify that made the residue, so it acts as a
    change of the DAC step, which calibration measures. The row ``hold_shift`` (0.3 mV) is still missed.
 
+Settle bench lost the phase at ss_cold
+   The bench looked for the fall of the early line (P2E) at most 2 ns after the clock edge that ends the phase; at
+   ss_cold and ss_hot the gate chain takes 2.2 ns, so the bench stopped with "no single p2 phase". It now takes the
+   first fall after the phase's rise.
+
+Hold settling at the slow corners (open)
+   In the hold the C2 bottom plates move from the DAC level to OUT, and the OTA first slews, then settles with a
+   tail of about 6 ns at ss_cold. The held residue is still 1.26 mV from its final value at the fall of P1E at
+   ss_cold and 0.76 mV at ss_hot (``settle``), against 0.6 mV; amplify settles to 0.14 mV there. The OTA current
+   at the slow corners is the corners' work.
+
 Slow start at ss_cold
    After power-down release VBP and VCP slewed from VDDA with 8 uA into about 5 pF, while CMC preset at VCM
    overdrove the sinks and the outputs collapsed. VBP and VCP branches now carry 20 uA and CMC is preset to VCMI.
@@ -118,5 +129,20 @@ Whole-converter runs too slow
    A conversion first cost about 5 CPU minutes per simulated microsecond. The kit's latches in the clock generator
    gave way to pass-gate latches, the runs use KLU, and the XSPICE parts get the usual truncation tolerance
    (xtrtol = 7) instead of the trtol = 1 that XSPICE otherwise forces, which brings it near 2 minutes. Looser
-   settings were tried and dropped: reltol = 1e-3 halved the time again but moved the calibrated radix by 0.27%
-   against reltol = 1e-4 (``levels`` at tt, 1.9442 against 1.9495), and a looser chgtol gave a wrong first decision.
+   settings were tried: reltol = 1e-3 halved the time again but moved the calibrated radix by 0.27% against
+   reltol = 1e-4 (``levels`` at tt, 1.9442 against 1.9495), and a looser chgtol gave a wrong first decision.
+
+Code benches past their time limit
+   With reltol = 1e-4 in every whole-converter run, a whole ``signoff run`` (8 jobs) stopped the levels and sine
+   benches at their 40-minute limits before a word was read. One forced calibration run of 4 us at tt, run alone
+   with four option sets, took 329 s of CPU at reltol = 1e-3 and xtrtol = 20, 427 s at 1e-3 and 7, 639 s at 3e-4 and
+   7, 646 s at 1e-4 and 20, and more than 1000 s at 1e-4 and 7; against the last, r1 of the forced conversion moved
+   by 1.25, 1.15, 0.25 and 0.46 mV. Since the calibration and the conversions it weights run with the same options,
+   such an offset in the charge transfer is measured as part of D+ and D-.
+
+Comparator decided by the time step
+   With reltol = 1e-3 and xtrtol = 20, the levels calibration at ss_cold found no radix, and the wake run at ss_cold
+   gave a first code 80 LSB off. A probe run showed the negative-threshold StrongARM deciding a -641 mV residue as
+   above -200 mV: the simulator stepped 0.5 ns across its regeneration. With xtrtol = 7 (or 10) the steps there stay
+   near 0.25 ns and the same run decides correctly. The code benches and the wake, power and power-down decks run at
+   reltol = 1e-3 and xtrtol = 7; the settle bench, which measures tenths of a millivolt, keeps reltol = 1e-4.
