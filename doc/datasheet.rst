@@ -67,7 +67,71 @@ and the CMFB capacitors. The calibration coefficients live outside the analog bl
 Performance
 -----------
 
-PERFORMANCE_TABLE
+From one whole sign-off run, ``signoff run signoff/imacyc.toml -j 8`` at commit 77f8f28, on the schematic netlists; each figure names its
+bench, and the worst corner over tt, ss_cold, ss_hot and ff_hot unless the row is stated at one corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Parameter
+     - Value
+     - Condition (bench)
+     - Specification
+   * - Resolution, sample rate
+     - 10 bit, 1 MS/s
+     - 12 clocks of 12 MHz
+     -
+   * - Effective bits, near-Nyquist sine after calibration
+     - 9.40 bit (SINAD 58.35 dB)
+     - tt, 32 points at 15/32 fs (``sine``)
+     - at least 8.8 bit
+   * - Deviation from the end-point line, eight DC levels
+     - 0.86 LSB
+     - worst of four corners, tt (``levels``)
+     - at most 2 LSB
+   * - Calibrated radix and DAC step
+     - 1.948 to 1.951, 758 to 760 mV
+     - four corners (``levels``)
+     -
+   * - Clipping 50 mV beyond full scale
+     - codes 0 and 1023
+     - four corners (``levels``)
+     -
+   * - Active power, supplies and references
+     - 0.87 mW
+     - tt, converting (``power``)
+     - at most 2.2 mW
+   * - Power-down current, analog supply
+     - 3.86 uA (open)
+     - ff_hot (``powerdown``)
+     - at most 2 uA
+   * - First valid code after power-down release
+     - 1.83 us, 0 LSB from the settled code
+     - four corners, PD released 1 ns after a rising edge (``wake``)
+     - at most 2 us, 4 LSB
+   * - Residue settling, amplify and hold
+     - 1.26 mV (open); tt 0.05 mV
+     - ss_cold, hold (``settle``)
+     - at most 0.6 mV
+   * - Phase margin, differential and common-mode loops
+     - 79.6 and 86.4 deg
+     - ss_cold, worst phase (``loop``)
+     - at least 60 deg
+   * - Bias start-up
+     - 440 ns
+     - ss_cold (``startup``)
+     - at most 500 ns
+   * - Comparator threshold error before trim
+     - 28.5 mV
+     - tt, worst of 30 mismatch samples (``comp``)
+     - at most 60 mV
+   * - OTA input offset
+     - 7.7 mV (open)
+     - tt, worst of 30 mismatch samples (``ota_offset``)
+     - at most 5 mV (project row)
+
+The full list of rows, met and open, is in the README.
 
 Area
 ----

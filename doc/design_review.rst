@@ -51,8 +51,9 @@ names are those of ``signoff/imacyc.toml``; where the part is not built yet, the
        in power-down.
      - high
      - PD disables the injector and forces its sense node off; the start-up senses a level.
-     - ``powerdown`` at ff_hot, ``startup`` from PD release at every corner. The bias block draws 4 to 8 nA in PD
-       at ff_hot (scratch run); the converter's 3.9 uA there comes from the clock generator's leakage.
+     - ``powerdown`` at ff_hot, ``startup`` from PD release at every corner (440 ns worst, ss_cold). The bias block
+       draws 4 to 8 nA in PD at ff_hot (scratch run); the converter's 3.86 uA there (row open) comes from the clock
+       generator's leakage.
    * - R6
      - An asynchronous PD released just after a rising edge made the first code come at 2.00 to 2.17 us.
      - high
@@ -68,7 +69,8 @@ names are those of ``signoff/imacyc.toml``; where the part is not built yet, the
        had no settling check.
      - medium
      - Loop bench reports the worst of amplify, hold and flip-around; settle adds the hold error at P1E.
-     - ``loop`` and ``settle`` at every corner.
+     - ``loop`` and ``settle`` at every corner. The hold check found a miss: 1.26 mV at ss_cold and 0.76 mV at
+       ss_hot against 0.6 mV (row ``settling`` open); the phase margins are 79.6 and 86.4 deg at worst.
    * - R9
      - Transmission gates at 0.8 V do not conduct at ss_cold, 1.62 V.
      - high
@@ -85,8 +87,8 @@ names are those of ``signoff/imacyc.toml``; where the part is not built yet, the
      - high
      - Each decision passes a latch that opens only after P2 has fallen.
      - ``settle`` at every corner with the comparators driving C2 and d toggling every cycle, row ``hold_shift``:
-       held output against the residue at P2E. Missed at 2.3 mV (tt), the rest of S1, which tracks the decision and
-       is measured by calibration as part of D+ and D-.
+       held output against the residue at P2E. Missed at 0.95 to 2.67 mV over the corners (row open), the rest of
+       S1, which at tt tracks the decision and is measured by calibration as part of D+ and D-.
    * - R12
      - P1 and P2 mode lines launched on one edge opened a phase in the wrong mode, depending on bridge delays.
      - medium
@@ -98,7 +100,8 @@ names are those of ``signoff/imacyc.toml``; where the part is not built yet, the
      - The sine run alone exceeded the run limit, and CI took twice the planned CPU time.
      - medium
      - The sine runs as four parallel runs of eight conversions; faults aim at short benches.
-     - Run times in the README.
+     - Run times in the README: the whole sign-off took 43 minutes on 8 cores, 5.1 CPU hours, above the 30-minute
+       aim; the sine alone 29 minutes.
    * - R14
      - The ENOB budget understated quantisation, compression and later-cycle noise.
      - low
@@ -134,4 +137,4 @@ names are those of ``signoff/imacyc.toml``; where the part is not built yet, the
        held residue moved by 7 mV (``settle`` at tt).
      - medium
      - LATCH rises with the fall of P2, after T12X has opened, so the kickback moves no stored charge.
-     - ``settle``, row ``hold_shift`` (7.0 mV before, 2.3 mV after).
+     - ``settle``, row ``hold_shift`` (7.0 mV before, 2.3 mV after, at tt).
