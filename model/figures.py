@@ -16,8 +16,8 @@ def _codes(codes, least):
     return values
 
 
-def end_point_inl(levels, codes):
-    """Largest deviation of the codes from the straight line through the first and the last, in LSB."""
+def end_point_deviation(levels, codes):
+    """Each code's deviation from the straight line through the first and the last, in LSB."""
     levels, codes = _codes(levels, 3), _codes(codes, 3)
     if len(levels) != len(codes) or numpy.any(numpy.diff(levels) <= 0):
         raise FigureError("levels must rise and pair with the codes one to one")
@@ -25,7 +25,12 @@ def end_point_inl(levels, codes):
     if slope <= 0:
         raise FigureError("the end codes do not rise with the input")
     line = codes[0] + slope * (levels - levels[0])
-    return float(numpy.max(numpy.abs(codes - line)))
+    return codes - line
+
+
+def end_point_inl(levels, codes):
+    """Largest deviation of the codes from the straight line through the first and the last, in LSB."""
+    return float(numpy.max(numpy.abs(end_point_deviation(levels, codes))))
 
 
 def sinad_db(codes, cycles):

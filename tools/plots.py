@@ -36,9 +36,8 @@ def spectrum(log, target):
 
 def deviation(log, target):
     codes = numpy.array([int(code) for code in re.findall(r"(?m)^level \S+ V: raw \S+, code (\d+)$", log.read_text())])
-    line = codes[0] + (codes[-1] - codes[0]) * (levels.LEVELS - levels.LEVELS[0]) / (levels.LEVELS[-1] - levels.LEVELS[0])
     figure, axes = pyplot.subplots(figsize=(5, 3), dpi=100)
-    axes.plot(levels.LEVELS, codes - line, "o-")
+    axes.plot(levels.LEVELS, figures.end_point_deviation(levels.LEVELS, codes), "o-")
     axes.axhline(0, color="grey", linewidth=0.5)
     axes.set_xlabel("differential input (V)")
     axes.set_ylabel("code - end-point line (LSB)")

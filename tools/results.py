@@ -1,4 +1,4 @@
-"""The results table of the README and the datasheet, from a whole sign-off run's report.
+"""The results table of the README, from a whole sign-off run's report and the pending list.
 
 Usage: python3 tools/results.py REPORT PENDING CONFIGURATION...
 for example build/signoff/imacyc/report.json signoff/pending signoff/imacyc.limits.toml signoff/imacyc.toml.
