@@ -8,14 +8,9 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RTL := rtl/imacyc_ctrl.sv
 COSIM := sim/imacyc_ctrl_cosim.sv
 
-.PHONY: all schematics netlist rtl sim test unit rtl-test signoff clean
+.PHONY: all netlist rtl sim test unit rtl-test signoff clean
 
 all: netlist rtl
-
-# Schematics from their generators
-schematics:
-	@for block in tools/blocks/*.py; do $(PYTHON) $$block xschem || exit 1; done
-	@echo "wrote the schematics and symbols in xschem from tools/blocks"
 
 # Schematics to SPICE
 # Every netlist is remade, because a parent depends on its children's symbols.

@@ -5,7 +5,6 @@ K {}
 V {}
 S {}
 E {}
-T {Generated from tools/blocks/bias.py by make schematics. Edit the generator, not this file.} -640 -260 0 0 0.3 0.3 {}
 T {Constant-gm bias with cascoded 10 uA outputs} -640 -180 0 0 0.4 0.4 {}
 C {iopin.sym} -600 0 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -600 30 0 0 {name=p2 lab=VSS}

@@ -5,7 +5,6 @@ K {}
 V {}
 S {}
 E {}
-T {Generated from tools/blocks/cmfb.py by make schematics. Edit the generator, not this file.} -640 -260 0 0 0.3 0.3 {}
 T {imacyc CMFB: switched-capacitor sense and refresh} -640 -180 0 0 0.4 0.4 {}
 C {iopin.sym} -600 0 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -600 30 0 0 {name=p2 lab=VSS}
@@ -362,3 +361,8 @@ C {lab_pin.sym} 1980 2890 0 1 {name=l218 lab=RBB}
 C {lab_pin.sym} 2020 2920 0 0 {name=l219 lab=VSS}
 C {lab_pin.sym} 2020 2890 0 0 {name=l220 lab=VSS}
 T {inverter} 1960 2970 0 0 0.15 0.15 {}
+T {estimated wire loads} -40 3220 0 0 0.3 0.3 {}
+C {capa.sym} 0 3320 0 0 {name=CWCMC m=1 value=5f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 0 3290 0 0 {name=lw1 lab=CMC}
+C {lab_pin.sym} 0 3350 0 0 {name=lw2 lab=VSS}
+T {estimated wire load} -40 3400 0 0 0.15 0.15 {}

@@ -8,7 +8,6 @@ template="name=x1"
 V {}
 S {}
 E {}
-T {Generated from tools/blocks/ladder.py by make schematics. Edit the generator, not this file.} -130 -80 0 0 0.15 0.15 {hide=instance}
 L 4 -130 -20 130 -20 {}
 L 4 -130 100 130 100 {}
 L 4 -130 -20 -130 100 {}

@@ -74,8 +74,8 @@ to codes 0 and 1023. The table below is printed by `tools/results.py` from that 
 | `make sim` | converts the eight DC levels at tt on the transistors, after the three calibration conversions, and prints the codes |
 | `make test` | what CI runs: builds everything from source, runs the short tests, then `signoff run signoff/imacyc.toml` whole, and prints `signoff/pending` |
 
-`make schematics` rewrites `xschem/*.sch` from `tools/blocks/`, which hold every device size with its reason, and
-`make netlist` netlists them into `build/xschem/`.
+The schematics in `xschem/` are the sources, edited in xschem, with the reason for each size written beside the
+device; `make netlist` netlists them into `build/xschem/`.
 
 ## Sign-off
 
@@ -95,8 +95,7 @@ whole-converter runs cost about 2 CPU minutes per simulated microsecond.
 
 | Path | Contents |
 |---|---|
-| `tools/schematic.py`, `tools/blocks/` | the schematic generator and one description per block |
-| `xschem/` | the leaf and MDAC schematics (generated, with their symbols) |
+| `xschem/` | the leaf schematics and the MDAC parent (stage network, OTA, CMFB), with their symbols |
 | `spice/imacyc.spice`, `spice/imacyc_logic.spice` | the assembly and the controller's crossing (bridges, kit buffers, d_cosim) |
 | `rtl/imacyc_ctrl.sv`, `sim/imacyc_ctrl_cosim.sv` | the controller and its co-simulation wrapper |
 | `benches/` | the ngspice decks and the whole-converter benches |
