@@ -25,16 +25,27 @@ CLOCKS = 12
 SETTINGS_EDGE = 3           # input and calibration lines change here, a conversion ahead
 EDGE = 1e-9
 
+# Power-down release. PD falls 1 ns after a rising edge, the latest point for the controller's synchroniser, so
+# clock 0 comes ten edges after that edge (two to clear the synchroniser, eight of wake window). A converter that
+# wakes again goes into power-down one edge after the previous word and stays there for PD_CLOCKS.
+RELEASE_DELAY = 1e-9
+RELEASE_TO_CLOCK0 = 10
+FIRST_RELEASE = 6
+PD_CLOCKS = 6
 
-# KLU, and a truncation-error tolerance for the XSPICE parts, which would otherwise force trtol = 1.
-# FAST serves the code benches (levels, sine): against ACCURATE it moved r1 of a forced calibration conversion by
-# 1.15 mV (0.15 %) and took 427 s of CPU instead of more than 1000 s for 4 us at tt. The calibration and the
-# conversions it weights run with the same options, so such an error enters D+ and D- and is solved out; with
-# ACCURATE the levels and sine runs outlast their time limits in a whole sign-off. xtrtol stays at 7: at 20 the
-# steps grew to 0.5 ns across a comparator's regeneration and a StrongARM decided a -641 mV residue wrongly at
-# ss_cold. The settle bench measures tenths of a millivolt and uses ACCURATE, which keeps reltol = 1e-4.
-FAST = ".options klu xtrtol=7 reltol=1e-3"
+
+# Simulator options of the code benches (levels, sine, wake) and the power decks, kept in one include.
+# Against reltol = 1e-4 with 0.5 ns steps, a 4-conversion run at tt with these options and 2 ns steps kept every
+# code and stayed within 0.21 mV of the residues referred to the input, at 272 s of CPU against 476 s with the
+# earlier xtrtol = 7 and 0.5 ns. At xtrtol = 20 a StrongARM's regeneration was stepped over at ss_cold.
+# The calibration and the conversions it weights run with the same options, so a systematic charge error
+# enters D+ and D- and is solved out.
+FAST = (ROOT / "benches" / "fast.spice").read_text()
 ACCURATE = ".options klu xtrtol=7"
+
+# Largest time step. Between clock edges nothing moves faster than the OTA's settling, and at every edge the
+# truncation error, not this bound, sets the step.
+MAX_STEP = "2n"
 
 
 class SimulationError(RuntimeError):
@@ -46,6 +57,7 @@ class Conversion:
     level: float = 0.0          # differential input, V
     short: bool = False         # sample VCM: calibration
     forced: int = None          # first decision forced to +1, 0 or -1
+    wake: bool = False          # the first conversion after a power-down
 
 
 @dataclasses.dataclass
@@ -68,6 +80,7 @@ class Run:
 class Record:
     words: list
     waves: dict                 # node (and "time") -> samples, for the probes
+    valid_rises: list = ()      # times at which VALID rose
 
 
 def corner():
@@ -82,13 +95,46 @@ def edge(index, values):
     return FIRST_EDGE + index / values["fclk"]
 
 
-def sample_time(conversion, values):
+def schedule(conversions):
+    """(clock 0 edge, release edge or None) of each conversion; conversions follow each other unless one wakes."""
+    found = []
+    for index, conversion in enumerate(conversions):
+        if conversion.wake:
+            release = FIRST_RELEASE if index == 0 else found[-1][0] + CLOCKS + 1 + PD_CLOCKS
+            found.append((release + RELEASE_TO_CLOCK0, release))
+        else:
+            found.append((found[-1][0] + CLOCKS if found else FIRST_CLOCK0, None))
+    return found
+
+
+def power_down_steps(conversions, values):
+    """PWL points of PD: high from the start where the first conversion wakes, then low at each release."""
+    points, level, vddd = [], 0.0, values["vddd"]
+    plan = schedule(conversions)
+    for index, (clock0, release) in enumerate(plan):
+        if release is None:
+            continue
+        if index:
+            points.append((edge(plan[index - 1][0] + CLOCKS + 1, values) + 2e-9, vddd))
+        else:
+            level = vddd
+        points.append((edge(release, values) + RELEASE_DELAY - EDGE / 2, 0.0))
+    return _steps(points, level)
+
+
+def sample_time(conversion, values, conversions=()):
     """End of clock 0 of this conversion, where the input gates open."""
-    return edge(FIRST_CLOCK0 + CLOCKS * conversion + 1, values)
+    return edge(_clock0(conversion, conversions) + 1, values)
 
 
-def read_time(conversion, values):
-    return edge(FIRST_CLOCK0 + CLOCKS * (conversion + 1), values) + 0.5 / values["fclk"]
+def read_time(conversion, values, conversions=()):
+    return edge(_clock0(conversion, conversions) + CLOCKS, values) + 0.5 / values["fclk"]
+
+
+def _clock0(conversion, conversions):
+    if conversions:
+        return schedule(conversions)[conversion][0]
+    return FIRST_CLOCK0 + CLOCKS * conversion
 
 
 def _steps(pairs, start):
@@ -137,8 +183,8 @@ def deck(run, values, folder, options):
     count = len(run.conversions)
     vddd, vcm = values["vddd"], values["vcm"]
     period = 1 / values["fclk"]
-    end = read_time(count - 1, values) + 0.25 * period
-    changes = [edge(SETTINGS_EDGE + CLOCKS * index, values) + 2e-9 for index in range(count)]
+    end = read_time(count - 1, values, run.conversions) + 0.25 * period
+    changes = [edge(clock0 - (FIRST_CLOCK0 - SETTINGS_EDGE), values) + 2e-9 for clock0, _ in schedule(run.conversions)]
 
     def lines(getter, high):
         return _steps([(time, high * getter(item)) for time, item in zip(changes, run.conversions)], high * getter(run.conversions[0]))
@@ -146,7 +192,7 @@ def deck(run, values, folder, options):
     text = [f"* imacyc run {run.name}", f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
             _assembly(folder, pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()), FIXTURE.read_text(), "* controls",
             f"vrst rst_n 0 pwl(0 0 {edge(RESET_EDGE, values) + 5e-9:.6e} 0 {edge(RESET_EDGE, values) + 5e-9 + EDGE:.6e} {{vddd}})",
-            "vpd pd 0 0",
+            f"vpd pd 0 pwl({power_down_steps(run.conversions, values)})",
             f"vshort short 0 pwl({lines(lambda item: item.short, vddd)})",
             f"vforce force 0 pwl({lines(lambda item: item.forced is not None, vddd)})",
             f"vfup fup 0 pwl({lines(lambda item: item.forced == 1, vddd)})",
@@ -165,7 +211,7 @@ def deck(run, values, folder, options):
 
     words = " ".join(f"raw{bit}" for bit in range(19, -1, -1))
     probes = " ".join(f"xdut.{node}" for node in run.probes)
-    text += ["", options, f".tran 0.5n {end:.6e}", ".control", f"save valid {words} {probes}", "run",
+    text += ["", options, f".tran {MAX_STEP} {end:.6e}", ".control", f"save valid {words} {probes}", "run",
              f"wrdata words.txt valid {words}", *[f"wrdata probes.txt {probes}"] * bool(run.probes), ".endc", ".end", ""]
     return "\n".join(text)
 
@@ -202,6 +248,19 @@ def words_at(path, times, vddd, name):
     return found
 
 
+def valid_rises(path, vddd, name):
+    """Times at which VALID crosses half the logic supply upwards, from a wrdata table of VALID and RAW."""
+    try:
+        table = numpy.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"{name}: {path} is not a table of numbers ({error})") from None
+    if table.shape[1] < 2 or len(table) < 2:
+        raise SimulationError(f"{name}: {path} holds no VALID column")
+    time, valid = table[:, 0], table[:, 1] - vddd / 2
+    rising = numpy.flatnonzero((valid[:-1] < 0) & (valid[1:] >= 0))
+    return [float(time[i] - valid[i] * (time[i + 1] - time[i]) / (valid[i + 1] - valid[i])) for i in rising]
+
+
 def simulate(run, values, folder, options=FAST):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck(run, values, folder, options))
@@ -211,9 +270,10 @@ def simulate(run, values, folder, options=FAST):
     errors = [line for line in text.split("\n") if re.match(r"\s*(Error|ERROR|Fatal)\b|.*simulation\(s\) aborted|.*Timestep too small", line)]
     if done.returncode or errors or not (folder / "words.txt").exists():
         raise SimulationError(f"run {run.name} failed (exit {done.returncode}): {errors[:2]}; see {folder / 'run.log'}")
-    words = words_at(folder / "words.txt", [read_time(index, values) for index in range(len(run.conversions))], values["vddd"], f"run {run.name}")
+    times = [read_time(index, values, run.conversions) for index in range(len(run.conversions))]
+    words = words_at(folder / "words.txt", times, values["vddd"], f"run {run.name}")
     waves = read_waves(folder / "probes.txt", run.probes, f"run {run.name}") if run.probes else {}
-    return Record(words, waves)
+    return Record(words, waves, valid_rises(folder / "words.txt", values["vddd"], f"run {run.name}"))
 
 
 def simulate_all(runs, folder=None, jobs=None, options=FAST):

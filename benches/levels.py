@@ -64,17 +64,16 @@ def phase_violations(record, values, conversions):
 def main():
     values = converter.corner()
     runs = [converter.Run("calibration", [converter.Conversion(short=True, forced=forced) for forced in calibration.FORCED], probes=PROBES),
-            converter.Run("levels_low", [converter.Conversion(level) for level in LEVELS[:4]], probes=PROBES),
-            converter.Run("levels_high", [converter.Conversion(level) for level in LEVELS[4:]], probes=PROBES),
-            converter.Run("beyond", [converter.Conversion(level) for level in BEYOND], probes=PROBES)]
+            converter.Run("levels_low", [converter.Conversion(level) for level in (*LEVELS[:4], BEYOND[0])], probes=PROBES),
+            converter.Run("levels_high", [converter.Conversion(level) for level in (*LEVELS[4:], BEYOND[1])], probes=PROBES)]
     records = converter.simulate_all(runs)
     words = {name: record.words for name, record in records.items()}
 
     # Coefficients and codes
     coefficients = calibration.solve(dict(zip(calibration.FORCED, ([word] for word in words["calibration"]))))
-    converted = words["levels_low"] + words["levels_high"]
+    converted = words["levels_low"][:4] + words["levels_high"][:4]
     codes = [coefficients.code(word) for word in converted]
-    below, above = (coefficients.code(word) for word in words["beyond"])
+    below, above = coefficients.code(words["levels_low"][4]), coefficients.code(words["levels_high"][4])
     for level, word, code in zip(LEVELS, converted, codes):
         print(f"level {level:+.3f} V: raw {word:05x}, code {code}")
     print(f"beyond {BEYOND[0]:+.2f} V: code {below}; beyond {BEYOND[1]:+.2f} V: code {above}")

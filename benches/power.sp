@@ -13,9 +13,8 @@ vinn inn_source 0 {vcm - 0.15}
 
 * Second conversion: clocks 0 to 11 from rising edge 23
 .csparam period={1/fclk}
-* the code benches' options (benches/converter.py, FAST): these figures need no tenth of a millivolt
-.options klu xtrtol=7 reltol=1e-3
-.tran 0.5n {20n + 35.5/fclk}
+.include benches/fast.spice
+.tran 2n {20n + 35.5/fclk}
 .control
 save vdda vddd vrefp_source vrefn_source vcm_source vcmi_source vdda#branch vddd#branch vvrefp#branch vvrefn#branch vvcm#branch vvcmi#branch
 run
