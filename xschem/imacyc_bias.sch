@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {Constant-gm bias with cascoded 10 uA outputs} -640 -180 0 0 0.4 0.4 {}
+T {Constant-gm bias with cascoded outputs} -640 -180 0 0 0.4 0.4 {}
 C {iopin.sym} -600 0 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -600 30 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -600 60 0 0 {name=p3 lab=PD}
@@ -19,18 +19,18 @@ C {lab_pin.sym} 20 70 0 0 {name=l1 lab=VBN}
 C {lab_pin.sym} -20 100 0 1 {name=l2 lab=VBN}
 C {lab_pin.sym} 20 130 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 100 0 0 {name=l4 lab=VSS}
-T {about 6 uA, near weak inversion} -40 180 0 0 0.15 0.15 {}
+T {near weak inversion} -40 180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 100 0 0 {name=MN2 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 70 0 0 {name=l5 lab=VBP}
 C {lab_pin.sym} 380 100 0 1 {name=l6 lab=VBN}
 C {lab_pin.sym} 420 130 0 0 {name=l7 lab=NR}
 C {lab_pin.sym} 420 100 0 0 {name=l8 lab=VSS}
 T {4x MN1, so gm1 = 1/R1} 360 180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 800 100 0 0 {name=R1 W=1 L=41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 100 0 0 {name=R1 W=1.41 L=42.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 70 0 0 {name=l9 lab=NR}
 C {lab_pin.sym} 800 130 0 0 {name=l10 lab=VSS}
 C {lab_pin.sym} 780 100 0 1 {name=l11 lab=VSS}
-T {13.7 kOhm, 10 uA outputs at tt} 760 180 0 0 0.15 0.15 {}
+T {10 uA outputs at ss_cold, where the OTA settling needs them; a drawn width} 760 180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 100 0 0 {name=MP1 L=1 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 130 0 0 {name=l12 lab=VDDB}
 C {lab_pin.sym} 1180 100 0 1 {name=l13 lab=VBP}
@@ -69,13 +69,13 @@ C {lab_pin.sym} 1220 430 0 0 {name=l34 lab=VBPC}
 C {lab_pin.sym} 1220 460 0 0 {name=l35 lab=VDDA}
 T {narrow: about 0.2 V across MP5, MP7} 1160 540 0 0 0.15 0.15 {}
 T {PMOS outputs} -40 720 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 820 0 0 {name=MP5 L=1 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 820 0 0 {name=MP5 L=1 W=96 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 850 0 0 {name=l36 lab=VDDB}
 C {lab_pin.sym} -20 820 0 1 {name=l37 lab=VBP}
 C {lab_pin.sym} 20 790 0 0 {name=l38 lab=NP1}
 C {lab_pin.sym} 20 820 0 0 {name=l39 lab=VDDA}
-T {2x MP2, wide for 0.1 V Vdsat} -40 900 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 820 0 0 {name=MP6 L=1 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {4x MP2, 20 uA charges the OTA sink gates twice as fast} -40 900 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 820 0 0 {name=MP6 L=1 W=64 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 850 0 0 {name=l40 lab=NP1}
 C {lab_pin.sym} 380 820 0 1 {name=l41 lab=VBPC}
 C {lab_pin.sym} 420 790 0 0 {name=l42 lab=IP1}
@@ -99,7 +99,7 @@ C {lab_pin.sym} 20 1150 0 0 {name=l52 lab=NN1}
 C {lab_pin.sym} -20 1180 0 1 {name=l53 lab=VBN}
 C {lab_pin.sym} 20 1210 0 0 {name=l54 lab=VSS}
 C {lab_pin.sym} 20 1180 0 0 {name=l55 lab=VSS}
-T {10 uA from the 6.7 uA in MN1} -40 1260 0 0 0.15 0.15 {}
+T {10 uA at ss_cold} -40 1260 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1180 0 0 {name=MN6 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 1150 0 0 {name=l56 lab=IN1}
 C {lab_pin.sym} 380 1180 0 1 {name=l57 lab=VBNC}
@@ -111,7 +111,7 @@ C {lab_pin.sym} 820 1150 0 0 {name=l60 lab=NN2}
 C {lab_pin.sym} 780 1180 0 1 {name=l61 lab=VBN}
 C {lab_pin.sym} 820 1210 0 0 {name=l62 lab=VSS}
 C {lab_pin.sym} 820 1180 0 0 {name=l63 lab=VSS}
-T {10 uA from the 6.7 uA in MN1} 760 1260 0 0 0.15 0.15 {}
+T {10 uA at ss_cold} 760 1260 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1180 0 0 {name=MN8 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 1150 0 0 {name=l64 lab=IN2}
 C {lab_pin.sym} 1180 1180 0 1 {name=l65 lab=VBNC}

@@ -20,13 +20,13 @@ C {ipin.sym} -600 300 0 0 {name=p11 lab=IP2}
 C {ipin.sym} -600 330 0 0 {name=p12 lab=IN1}
 C {ipin.sym} -600 360 0 0 {name=p13 lab=IN2}
 T {input pair and tail} -40 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=M1 L=0.5 W=440 nf=44 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=M1 L=0.5 W=480 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 130 0 0 {name=l1 lab=FN}
 C {lab_pin.sym} -20 100 0 1 {name=l2 lab=INP}
 C {lab_pin.sym} 20 70 0 0 {name=l3 lab=TAIL}
 C {lab_pin.sym} 20 100 0 0 {name=l4 lab=TAIL}
 T {weak inversion for gm, area for offset} -40 180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 100 0 0 {name=M2 L=0.5 W=440 nf=44 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 100 0 0 {name=M2 L=0.5 W=480 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 130 0 0 {name=l5 lab=FP}
 C {lab_pin.sym} 380 100 0 1 {name=l6 lab=INN}
 C {lab_pin.sym} 420 70 0 0 {name=l7 lab=TAIL}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 1180 460 0 1 {name=l30 lab=VCP}
 C {lab_pin.sym} 1220 430 0 0 {name=l31 lab=SN}
 C {lab_pin.sym} 1220 460 0 0 {name=l32 lab=VDDA}
 T {low density for ro at 1.2 V out} 1160 540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 460 0 0 {name=M9N L=2 W=400 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 460 0 0 {name=M9N L=1.4 W=280 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 490 0 0 {name=l33 lab=SN}
 C {lab_pin.sym} 1580 460 0 1 {name=l34 lab=VBP}
 C {lab_pin.sym} 1620 430 0 0 {name=l35 lab=VDDA}
@@ -99,7 +99,7 @@ C {lab_pin.sym} 1180 780 0 1 {name=l50 lab=VCP}
 C {lab_pin.sym} 1220 750 0 0 {name=l51 lab=SP}
 C {lab_pin.sym} 1220 780 0 0 {name=l52 lab=VDDA}
 T {low density for ro at 1.2 V out} 1160 860 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 780 0 0 {name=M9P L=2 W=400 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 780 0 0 {name=M9P L=1.4 W=280 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 810 0 0 {name=l53 lab=SP}
 C {lab_pin.sym} 1580 780 0 1 {name=l54 lab=VBP}
 C {lab_pin.sym} 1620 750 0 0 {name=l55 lab=VDDA}
@@ -236,12 +236,12 @@ C {lab_pin.sym} 2000 2155 0 0 {name=l139 lab=GP}
 C {lab_pin.sym} 2000 2215 0 0 {name=l140 lab=VSS}
 T {damps the boost loop, no peaking in the main loop gain} 1960 2265 0 0 0.15 0.15 {}
 T {bias from the four currents} -40 2505 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2605 0 0 {name=MB1 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2605 0 0 {name=MB1 L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2575 0 0 {name=l141 lab=IP1}
 C {lab_pin.sym} -20 2605 0 1 {name=l142 lab=IP1}
 C {lab_pin.sym} 20 2635 0 0 {name=l143 lab=VSS}
 C {lab_pin.sym} 20 2605 0 0 {name=l144 lab=VSS}
-T {sink unit, 10 uA} -40 2685 0 0 0.15 0.15 {}
+T {2 sink units, IP1 is 20 uA} -40 2685 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 2605 0 0 {name=MB2 L=1 W=8.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 2575 0 0 {name=l145 lab=IP2}
 C {lab_pin.sym} 380 2605 0 1 {name=l146 lab=IP2}
@@ -266,30 +266,30 @@ C {lab_pin.sym} 1580 2605 0 1 {name=l158 lab=IN2}
 C {lab_pin.sym} 1620 2575 0 0 {name=l159 lab=VDDA}
 C {lab_pin.sym} 1620 2605 0 0 {name=l160 lab=VDDA}
 T {tail unit, 10 uA} 1560 2685 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2925 0 0 {name=MB6 L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2925 0 0 {name=MB6 L=2 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2895 0 0 {name=l161 lab=VBP}
 C {lab_pin.sym} -20 2925 0 1 {name=l162 lab=IP1}
 C {lab_pin.sym} 20 2955 0 0 {name=l163 lab=VSS}
 C {lab_pin.sym} 20 2925 0 0 {name=l164 lab=VSS}
-T {2 units of MB1, slews the M9 gates after PD} -40 3005 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2925 0 0 {name=MB7 L=2 W=112 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {3 units of MB1, slews the M9 gates after PD} -40 3005 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2925 0 0 {name=MB7 L=1.4 W=117.6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 2955 0 0 {name=l165 lab=VBP}
 C {lab_pin.sym} 380 2925 0 1 {name=l166 lab=VBP}
 C {lab_pin.sym} 420 2895 0 0 {name=l167 lab=VDDA}
 C {lab_pin.sym} 420 2925 0 0 {name=l168 lab=VDDA}
-T {M9 density at 20 uA} 360 3005 0 0 0.15 0.15 {}
+T {M9 density at 30 uA} 360 3005 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 2925 0 0 {name=MB8 L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 2895 0 0 {name=l169 lab=VCP}
 C {lab_pin.sym} 780 2925 0 1 {name=l170 lab=IP1}
 C {lab_pin.sym} 820 2955 0 0 {name=l171 lab=VSS}
 C {lab_pin.sym} 820 2925 0 0 {name=l172 lab=VSS}
 T {2 units of MB1, slews the M7 gates after PD} 760 3005 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 2925 0 0 {name=MB9 L=1 W=56 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2925 0 0 {name=MB9 L=1 W=140 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 2955 0 0 {name=l173 lab=VCP}
 C {lab_pin.sym} 1180 2925 0 1 {name=l174 lab=VCP}
 C {lab_pin.sym} 1220 2895 0 0 {name=l175 lab=YP}
 C {lab_pin.sym} 1220 2925 0 0 {name=l176 lab=VDDA}
-T {M7 density at 20 uA} 1160 3005 0 0 0.15 0.15 {}
+T {wide, keeps MB8 in saturation at ss_hot} 1160 3005 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 2925 0 0 {name=MB10 L=1 W=4.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 2955 0 0 {name=l177 lab=YP}
 C {lab_pin.sym} 1580 2925 0 1 {name=l178 lab=VCP}
