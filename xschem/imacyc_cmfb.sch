@@ -276,8 +276,8 @@ C {lab_pin.sym} 2020 1835 0 0 {name=l163 lab=VCMI}
 C {lab_pin.sym} 2020 1865 0 0 {name=l164 lab=VDDA}
 T {PMOS half, LVT minimum length} 1960 1945 0 0 0.15 0.15 {}
 T {refresh phases} -40 2125 0 0 0.3 0.3 {}
-T {Each refresh set is also held on while PD is high.} -40 2165 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2250 0 0 {name=ML1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Each refresh set is also held on while PD is high. The logic PMOS are HVT, for leakage in power-down.} -40 2165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 2250 0 0 {name=ML1 L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 2280 0 0 {name=l165 lab=PDB}
 C {lab_pin.sym} -20 2250 0 1 {name=l166 lab=PD}
 C {lab_pin.sym} 20 2220 0 0 {name=l167 lab=VDDA}
@@ -289,13 +289,13 @@ C {lab_pin.sym} 380 2250 0 1 {name=l170 lab=PD}
 C {lab_pin.sym} 420 2280 0 0 {name=l171 lab=VSS}
 C {lab_pin.sym} 420 2250 0 0 {name=l172 lab=VSS}
 T {minimum, logic only} 360 2330 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2570 0 0 {name=MLA1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 2570 0 0 {name=MLA1 L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 2600 0 0 {name=l173 lab=NA}
 C {lab_pin.sym} -20 2570 0 1 {name=l174 lab=P1}
 C {lab_pin.sym} 20 2540 0 0 {name=l175 lab=VDDA}
 C {lab_pin.sym} 20 2570 0 0 {name=l176 lab=VDDA}
 T {NOR of P1 and PD} -40 2650 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2570 0 0 {name=MLA2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 2570 0 0 {name=MLA2 L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 420 2600 0 0 {name=l177 lab=RAB}
 C {lab_pin.sym} 380 2570 0 1 {name=l178 lab=PD}
 C {lab_pin.sym} 420 2540 0 0 {name=l179 lab=NA}
@@ -313,7 +313,7 @@ C {lab_pin.sym} 1180 2570 0 1 {name=l186 lab=PD}
 C {lab_pin.sym} 1220 2600 0 0 {name=l187 lab=VSS}
 C {lab_pin.sym} 1220 2570 0 0 {name=l188 lab=VSS}
 T {NOR pull-down} 1160 2650 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 2570 0 0 {name=MLA5 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 2570 0 0 {name=MLA5 L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1620 2600 0 0 {name=l189 lab=RA}
 C {lab_pin.sym} 1580 2570 0 1 {name=l190 lab=RAB}
 C {lab_pin.sym} 1620 2540 0 0 {name=l191 lab=VDDA}
@@ -325,13 +325,13 @@ C {lab_pin.sym} 1980 2570 0 1 {name=l194 lab=RAB}
 C {lab_pin.sym} 2020 2600 0 0 {name=l195 lab=VSS}
 C {lab_pin.sym} 2020 2570 0 0 {name=l196 lab=VSS}
 T {inverter} 1960 2650 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2890 0 0 {name=MLB1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 2890 0 0 {name=MLB1 L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 2920 0 0 {name=l197 lab=NB}
 C {lab_pin.sym} -20 2890 0 1 {name=l198 lab=P2}
 C {lab_pin.sym} 20 2860 0 0 {name=l199 lab=VDDA}
 C {lab_pin.sym} 20 2890 0 0 {name=l200 lab=VDDA}
 T {NOR of P2 and PD} -40 2970 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2890 0 0 {name=MLB2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 2890 0 0 {name=MLB2 L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 420 2920 0 0 {name=l201 lab=RBB}
 C {lab_pin.sym} 380 2890 0 1 {name=l202 lab=PD}
 C {lab_pin.sym} 420 2860 0 0 {name=l203 lab=NB}
@@ -349,7 +349,7 @@ C {lab_pin.sym} 1180 2890 0 1 {name=l210 lab=PD}
 C {lab_pin.sym} 1220 2920 0 0 {name=l211 lab=VSS}
 C {lab_pin.sym} 1220 2890 0 0 {name=l212 lab=VSS}
 T {NOR pull-down} 1160 2970 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 2890 0 0 {name=MLB5 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 2890 0 0 {name=MLB5 L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1620 2920 0 0 {name=l213 lab=RB}
 C {lab_pin.sym} 1580 2890 0 1 {name=l214 lab=RBB}
 C {lab_pin.sym} 1620 2860 0 0 {name=l215 lab=VDDA}

@@ -14,46 +14,46 @@ C {opin.sym} -600 120 0 0 {name=p5 lab=TP}
 C {opin.sym} -600 150 0 0 {name=p6 lab=TN}
 C {ipin.sym} -600 180 0 0 {name=p7 lab=PD}
 T {3 + 2 + 3 equal units between the references} -40 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 100 0 0 {name=R1 W=1 L=18 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 100 0 0 {name=R1 W=1.41 L=25.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 70 0 0 {name=l1 lab=VREFP}
 C {lab_pin.sym} 0 130 0 0 {name=l2 lab=A1}
 C {lab_pin.sym} -20 100 0 1 {name=l3 lab=VSS}
-T {unit, 6.2 kOhm} -40 180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 400 100 0 0 {name=R2 W=1 L=18 model=res_high_po spiceprefix=X mult=1}
+T {unit, 6.2 kOhm at a drawn width} -40 180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 400 100 0 0 {name=R2 W=1.41 L=25.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 70 0 0 {name=l4 lab=A1}
 C {lab_pin.sym} 400 130 0 0 {name=l5 lab=A2}
 C {lab_pin.sym} 380 100 0 1 {name=l6 lab=VSS}
-T {unit, 6.2 kOhm} 360 180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 800 100 0 0 {name=R3 W=1 L=18 model=res_high_po spiceprefix=X mult=1}
+T {unit, 6.2 kOhm at a drawn width} 360 180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 800 100 0 0 {name=R3 W=1.41 L=25.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 70 0 0 {name=l7 lab=A2}
 C {lab_pin.sym} 800 130 0 0 {name=l8 lab=TP}
 C {lab_pin.sym} 780 100 0 1 {name=l9 lab=VSS}
-T {unit, 6.2 kOhm} 760 180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 100 0 0 {name=R4 W=1 L=18 model=res_high_po spiceprefix=X mult=1}
+T {unit, 6.2 kOhm at a drawn width} 760 180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 100 0 0 {name=R4 W=1.41 L=25.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 70 0 0 {name=l10 lab=TP}
 C {lab_pin.sym} 1200 130 0 0 {name=l11 lab=B1}
 C {lab_pin.sym} 1180 100 0 1 {name=l12 lab=VSS}
-T {unit, 6.2 kOhm} 1160 180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 100 0 0 {name=R5 W=1 L=18 model=res_high_po spiceprefix=X mult=1}
+T {unit, 6.2 kOhm at a drawn width} 1160 180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 100 0 0 {name=R5 W=1.41 L=25.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 70 0 0 {name=l13 lab=B1}
 C {lab_pin.sym} 1600 130 0 0 {name=l14 lab=TN}
 C {lab_pin.sym} 1580 100 0 1 {name=l15 lab=VSS}
-T {unit, 6.2 kOhm} 1560 180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 100 0 0 {name=R6 W=1 L=18 model=res_high_po spiceprefix=X mult=1}
+T {unit, 6.2 kOhm at a drawn width} 1560 180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 100 0 0 {name=R6 W=1.41 L=25.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 70 0 0 {name=l16 lab=TN}
 C {lab_pin.sym} 2000 130 0 0 {name=l17 lab=C1}
 C {lab_pin.sym} 1980 100 0 1 {name=l18 lab=VSS}
-T {unit, 6.2 kOhm} 1960 180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 2400 100 0 0 {name=R7 W=1 L=18 model=res_high_po spiceprefix=X mult=1}
+T {unit, 6.2 kOhm at a drawn width} 1960 180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2400 100 0 0 {name=R7 W=1.41 L=25.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 70 0 0 {name=l19 lab=C1}
 C {lab_pin.sym} 2400 130 0 0 {name=l20 lab=C2}
 C {lab_pin.sym} 2380 100 0 1 {name=l21 lab=VSS}
-T {unit, 6.2 kOhm} 2360 180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 2800 100 0 0 {name=R8 W=1 L=18 model=res_high_po spiceprefix=X mult=1}
+T {unit, 6.2 kOhm at a drawn width} 2360 180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2800 100 0 0 {name=R8 W=1.41 L=25.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2800 70 0 0 {name=l22 lab=C2}
 C {lab_pin.sym} 2800 130 0 0 {name=l23 lab=BOTTOM}
 C {lab_pin.sym} 2780 100 0 1 {name=l24 lab=VSS}
-T {unit, 6.2 kOhm} 2760 180 0 0 0.15 0.15 {}
+T {unit, 6.2 kOhm at a drawn width} 2760 180 0 0 0.15 0.15 {}
 T {power-down switch} -40 360 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 460 0 0 {name=MN1 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 430 0 0 {name=l25 lab=BOTTOM}

@@ -32,13 +32,13 @@ C {lab_pin.sym} 380 100 0 1 {name=l6 lab=INN}
 C {lab_pin.sym} 420 70 0 0 {name=l7 lab=TAIL}
 C {lab_pin.sym} 420 100 0 0 {name=l8 lab=TAIL}
 T {matched to M1} 360 180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 100 0 0 {name=M0A L=1 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=M0A L=1 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 130 0 0 {name=l9 lab=TAIL}
 C {lab_pin.sym} 780 100 0 1 {name=l10 lab=IN1}
 C {lab_pin.sym} 820 70 0 0 {name=l11 lab=VDDA}
 C {lab_pin.sym} 820 100 0 0 {name=l12 lab=VDDA}
-T {6 units of MB4, half the tail} 760 180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 100 0 0 {name=M0B L=1 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {6 units of MB4, half the tail; standard Vt, so no leakage path in PD} 760 180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 100 0 0 {name=M0B L=1 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 130 0 0 {name=l13 lab=TAIL}
 C {lab_pin.sym} 1180 100 0 1 {name=l14 lab=IN2}
 C {lab_pin.sym} 1220 70 0 0 {name=l15 lab=VDDA}
@@ -107,7 +107,7 @@ C {lab_pin.sym} 1620 780 0 0 {name=l56 lab=VDDA}
 T {low density, Vdsat under 0.12 V} 1560 860 0 0 0.15 0.15 {}
 T {gain boost of the NMOS cascodes} -40 1100 0 0 0.3 0.3 {}
 T {Each booster holds its fold node at YN.} -40 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1225 0 0 {name=MA0N L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1225 0 0 {name=MA0N L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1255 0 0 {name=l57 lab=ATN}
 C {lab_pin.sym} -20 1225 0 1 {name=l58 lab=IN1}
 C {lab_pin.sym} 20 1195 0 0 {name=l59 lab=VDDA}
@@ -171,7 +171,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1545 0 0 {name=CCN model=cap_mim_m3_1 W=2
 C {lab_pin.sym} 2000 1515 0 0 {name=l97 lab=GN}
 C {lab_pin.sym} 2000 1575 0 0 {name=l98 lab=VSS}
 T {damps the boost loop, no peaking in the main loop gain} 1960 1625 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1865 0 0 {name=MA0P L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1865 0 0 {name=MA0P L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1895 0 0 {name=l99 lab=ATP}
 C {lab_pin.sym} -20 1865 0 1 {name=l100 lab=IN1}
 C {lab_pin.sym} 20 1835 0 0 {name=l101 lab=VDDA}
@@ -254,13 +254,13 @@ C {lab_pin.sym} 780 2605 0 1 {name=l150 lab=IP2}
 C {lab_pin.sym} 820 2635 0 0 {name=l151 lab=VSS}
 C {lab_pin.sym} 820 2605 0 0 {name=l152 lab=VSS}
 T {triode, sets the fold nodes near 0.22 V} 760 2685 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2605 0 0 {name=MB4 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2605 0 0 {name=MB4 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 2635 0 0 {name=l153 lab=IN1}
 C {lab_pin.sym} 1180 2605 0 1 {name=l154 lab=IN1}
 C {lab_pin.sym} 1220 2575 0 0 {name=l155 lab=VDDA}
 C {lab_pin.sym} 1220 2605 0 0 {name=l156 lab=VDDA}
 T {tail unit, 10 uA} 1160 2685 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2605 0 0 {name=MB5 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2605 0 0 {name=MB5 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 2635 0 0 {name=l157 lab=IN2}
 C {lab_pin.sym} 1580 2605 0 1 {name=l158 lab=IN2}
 C {lab_pin.sym} 1620 2575 0 0 {name=l159 lab=VDDA}
@@ -297,7 +297,7 @@ C {lab_pin.sym} 1620 2895 0 0 {name=l179 lab=VDDA}
 C {lab_pin.sym} 1620 2925 0 0 {name=l180 lab=VDDA}
 T {triode, sets M9 Vds near 0.25 V} 1560 3005 0 0 0.15 0.15 {}
 T {power-down clamps and output preset} -40 3185 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3285 0 0 {name=MD1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 3285 0 0 {name=MD1 L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 3315 0 0 {name=l181 lab=PDB}
 C {lab_pin.sym} -20 3285 0 1 {name=l182 lab=PD}
 C {lab_pin.sym} 20 3255 0 0 {name=l183 lab=VDDA}

@@ -258,14 +258,14 @@ C {lab_pin.sym} 420 2100 0 0 {name=l140 lab=VDDA}
 T {PMOS half, twice the NMOS for the 1.2 V end} 360 2180 0 0 0.15 0.15 {}
 T {early T12X} -40 2360 0 0 0.3 0.3 {}
 T {T12X opens with P2E in P2, before the bottom-plate and DAC gates open, so that no charge from them is left on
-X when X moves to C3.} -40 2400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2510 0 0 {name=MG1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+X when X moves to C3. The gating PMOS are HVT and 1.6 times as wide, for leakage in power-down.} -40 2400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 2510 0 0 {name=MG1 L=0.15 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 2540 0 0 {name=l141 lab=G1}
 C {lab_pin.sym} -20 2510 0 1 {name=l142 lab=P1}
 C {lab_pin.sym} 20 2480 0 0 {name=l143 lab=VDDA}
 C {lab_pin.sym} 20 2510 0 0 {name=l144 lab=VDDA}
 T {NOR of P1 and T3V} -40 2590 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2510 0 0 {name=MG2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 2510 0 0 {name=MG2 L=0.15 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 420 2540 0 0 {name=l145 lab=NOE}
 C {lab_pin.sym} 380 2510 0 1 {name=l146 lab=T3V}
 C {lab_pin.sym} 420 2480 0 0 {name=l147 lab=G1}
@@ -283,7 +283,7 @@ C {lab_pin.sym} 1180 2510 0 1 {name=l154 lab=T3V}
 C {lab_pin.sym} 1220 2540 0 0 {name=l155 lab=VSS}
 C {lab_pin.sym} 1220 2510 0 0 {name=l156 lab=VSS}
 T {NOR pull-down} 1160 2590 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 2510 0 0 {name=MG5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 2510 0 0 {name=MG5 L=0.15 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1620 2540 0 0 {name=l157 lab=T12XB}
 C {lab_pin.sym} 1580 2510 0 1 {name=l158 lab=T12X}
 C {lab_pin.sym} 1620 2480 0 0 {name=l159 lab=VDDA}
@@ -295,13 +295,13 @@ C {lab_pin.sym} 1980 2510 0 1 {name=l162 lab=T12X}
 C {lab_pin.sym} 2020 2540 0 0 {name=l163 lab=VSS}
 C {lab_pin.sym} 2020 2510 0 0 {name=l164 lab=VSS}
 T {inverter} 1960 2590 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2830 0 0 {name=MG7 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 2830 0 0 {name=MG7 L=0.15 W=12.8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 2860 0 0 {name=l165 lab=G2}
 C {lab_pin.sym} -20 2830 0 1 {name=l166 lab=T12XB}
 C {lab_pin.sym} 20 2800 0 0 {name=l167 lab=VDDA}
 C {lab_pin.sym} 20 2830 0 0 {name=l168 lab=VDDA}
 T {NOR driving both T12X switches} -40 2910 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2830 0 0 {name=MG8 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 2830 0 0 {name=MG8 L=0.15 W=12.8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 420 2860 0 0 {name=l169 lab=T12XE}
 C {lab_pin.sym} 380 2830 0 1 {name=l170 lab=NOE}
 C {lab_pin.sym} 420 2800 0 0 {name=l171 lab=G2}
@@ -321,13 +321,13 @@ C {lab_pin.sym} 1220 2830 0 0 {name=l180 lab=VSS}
 T {fast fall into 50 fF of switch gates} 1160 2910 0 0 0.15 0.15 {}
 T {early T3X} -40 3090 0 0 0.3 0.3 {}
 T {T3X opens with P1E (T12V in the hold), for the same reason.} -40 3130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3215 0 0 {name=MG11 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 3215 0 0 {name=MG11 L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 3245 0 0 {name=l181 lab=NA}
 C {lab_pin.sym} -20 3215 0 1 {name=l182 lab=T3X}
 C {lab_pin.sym} 20 3185 0 0 {name=l183 lab=VDDA}
 C {lab_pin.sym} 20 3215 0 0 {name=l184 lab=VDDA}
 T {NAND of T3X and T12V} -40 3295 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 3215 0 0 {name=MG12 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 3215 0 0 {name=MG12 L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 420 3245 0 0 {name=l185 lab=NA}
 C {lab_pin.sym} 380 3215 0 1 {name=l186 lab=T12V}
 C {lab_pin.sym} 420 3185 0 0 {name=l187 lab=VDDA}
@@ -345,7 +345,7 @@ C {lab_pin.sym} 1180 3215 0 1 {name=l194 lab=T12V}
 C {lab_pin.sym} 1220 3245 0 0 {name=l195 lab=VSS}
 C {lab_pin.sym} 1220 3215 0 0 {name=l196 lab=VSS}
 T {NAND stack} 1160 3295 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 3215 0 0 {name=MG15 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 3215 0 0 {name=MG15 L=0.15 W=6.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1620 3245 0 0 {name=l197 lab=T3XE}
 C {lab_pin.sym} 1580 3215 0 1 {name=l198 lab=NA}
 C {lab_pin.sym} 1620 3185 0 0 {name=l199 lab=VDDA}
