@@ -20,25 +20,25 @@ C {ipin.sym} -600 300 0 0 {name=p11 lab=IP2}
 C {ipin.sym} -600 330 0 0 {name=p12 lab=IN1}
 C {ipin.sym} -600 360 0 0 {name=p13 lab=IN2}
 T {input pair and tail} -40 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=M1 L=0.7 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=M1 L=0.5 W=480 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 130 0 0 {name=l1 lab=FN}
 C {lab_pin.sym} -20 100 0 1 {name=l2 lab=INP}
 C {lab_pin.sym} 20 70 0 0 {name=l3 lab=TAIL}
 C {lab_pin.sym} 20 100 0 0 {name=l4 lab=TAIL}
-T {gm for the loaded bandwidth, area for offset} -40 180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 100 0 0 {name=M2 L=0.7 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {weak inversion for gm, area for offset} -40 180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 100 0 0 {name=M2 L=0.5 W=480 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 130 0 0 {name=l5 lab=FP}
 C {lab_pin.sym} 380 100 0 1 {name=l6 lab=INN}
 C {lab_pin.sym} 420 70 0 0 {name=l7 lab=TAIL}
 C {lab_pin.sym} 420 100 0 0 {name=l8 lab=TAIL}
 T {matched to M1} 360 180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 100 0 0 {name=M0A L=1 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=M0A L=1 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 130 0 0 {name=l9 lab=TAIL}
 C {lab_pin.sym} 780 100 0 1 {name=l10 lab=IN1}
 C {lab_pin.sym} 820 70 0 0 {name=l11 lab=VDDA}
 C {lab_pin.sym} 820 100 0 0 {name=l12 lab=VDDA}
-T {6 units of MB4, half the tail} 760 180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 100 0 0 {name=M0B L=1 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {6 units of MB4, half the tail; standard Vt, so no leakage path in PD} 760 180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 100 0 0 {name=M0B L=1 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 130 0 0 {name=l13 lab=TAIL}
 C {lab_pin.sym} 1180 100 0 1 {name=l14 lab=IN2}
 C {lab_pin.sym} 1220 70 0 0 {name=l15 lab=VDDA}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 1180 460 0 1 {name=l30 lab=VCP}
 C {lab_pin.sym} 1220 430 0 0 {name=l31 lab=SN}
 C {lab_pin.sym} 1220 460 0 0 {name=l32 lab=VDDA}
 T {low density for ro at 1.2 V out} 1160 540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 460 0 0 {name=M9N L=1 W=200 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 460 0 0 {name=M9N L=1.4 W=280 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 490 0 0 {name=l33 lab=SN}
 C {lab_pin.sym} 1580 460 0 1 {name=l34 lab=VBP}
 C {lab_pin.sym} 1620 430 0 0 {name=l35 lab=VDDA}
@@ -99,7 +99,7 @@ C {lab_pin.sym} 1180 780 0 1 {name=l50 lab=VCP}
 C {lab_pin.sym} 1220 750 0 0 {name=l51 lab=SP}
 C {lab_pin.sym} 1220 780 0 0 {name=l52 lab=VDDA}
 T {low density for ro at 1.2 V out} 1160 860 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 780 0 0 {name=M9P L=1 W=200 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 780 0 0 {name=M9P L=1.4 W=280 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 810 0 0 {name=l53 lab=SP}
 C {lab_pin.sym} 1580 780 0 1 {name=l54 lab=VBP}
 C {lab_pin.sym} 1620 750 0 0 {name=l55 lab=VDDA}
@@ -107,19 +107,19 @@ C {lab_pin.sym} 1620 780 0 0 {name=l56 lab=VDDA}
 T {low density, Vdsat under 0.12 V} 1560 860 0 0 0.15 0.15 {}
 T {gain boost of the NMOS cascodes} -40 1100 0 0 0.3 0.3 {}
 T {Each booster holds its fold node at YN.} -40 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1225 0 0 {name=MA0N L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1225 0 0 {name=MA0N L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1255 0 0 {name=l57 lab=ATN}
 C {lab_pin.sym} -20 1225 0 1 {name=l58 lab=IN1}
 C {lab_pin.sym} 20 1195 0 0 {name=l59 lab=VDDA}
 C {lab_pin.sym} 20 1225 0 0 {name=l60 lab=VDDA}
 T {booster tail, units of MB4} -40 1305 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1225 0 0 {name=MA1N L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1225 0 0 {name=MA1N L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 1255 0 0 {name=l61 lab=AF1N}
 C {lab_pin.sym} 380 1225 0 1 {name=l62 lab=FN}
 C {lab_pin.sym} 420 1195 0 0 {name=l63 lab=ATN}
 C {lab_pin.sym} 420 1225 0 0 {name=l64 lab=ATN}
-T {booster pair} 360 1305 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1225 0 0 {name=MA2N L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {booster pair, area for offset} 360 1305 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1225 0 0 {name=MA2N L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 1255 0 0 {name=l65 lab=AF2N}
 C {lab_pin.sym} 780 1225 0 1 {name=l66 lab=YN}
 C {lab_pin.sym} 820 1195 0 0 {name=l67 lab=ATN}
@@ -149,13 +149,13 @@ C {lab_pin.sym} 380 1545 0 1 {name=l82 lab=IP2}
 C {lab_pin.sym} 420 1575 0 0 {name=l83 lab=AF2N}
 C {lab_pin.sym} 420 1545 0 0 {name=l84 lab=VSS}
 T {matched to MA5} 360 1625 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1545 0 0 {name=MA7N L=0.75 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1545 0 0 {name=MA7N L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 1575 0 0 {name=l85 lab=ADN}
 C {lab_pin.sym} 780 1545 0 1 {name=l86 lab=ADN}
 C {lab_pin.sym} 820 1515 0 0 {name=l87 lab=VDDA}
 C {lab_pin.sym} 820 1545 0 0 {name=l88 lab=VDDA}
-T {mirror load} 760 1625 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1545 0 0 {name=MA8N L=0.75 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {mirror load, area for offset} 760 1625 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1545 0 0 {name=MA8N L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 1575 0 0 {name=l89 lab=GN}
 C {lab_pin.sym} 1180 1545 0 1 {name=l90 lab=ADN}
 C {lab_pin.sym} 1220 1515 0 0 {name=l91 lab=VDDA}
@@ -171,19 +171,19 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1545 0 0 {name=CCN model=cap_mim_m3_1 W=2
 C {lab_pin.sym} 2000 1515 0 0 {name=l97 lab=GN}
 C {lab_pin.sym} 2000 1575 0 0 {name=l98 lab=VSS}
 T {damps the boost loop, no peaking in the main loop gain} 1960 1625 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1865 0 0 {name=MA0P L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1865 0 0 {name=MA0P L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1895 0 0 {name=l99 lab=ATP}
 C {lab_pin.sym} -20 1865 0 1 {name=l100 lab=IN1}
 C {lab_pin.sym} 20 1835 0 0 {name=l101 lab=VDDA}
 C {lab_pin.sym} 20 1865 0 0 {name=l102 lab=VDDA}
 T {booster tail, units of MB4} -40 1945 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1865 0 0 {name=MA1P L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1865 0 0 {name=MA1P L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 1895 0 0 {name=l103 lab=AF1P}
 C {lab_pin.sym} 380 1865 0 1 {name=l104 lab=FP}
 C {lab_pin.sym} 420 1835 0 0 {name=l105 lab=ATP}
 C {lab_pin.sym} 420 1865 0 0 {name=l106 lab=ATP}
-T {booster pair} 360 1945 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1865 0 0 {name=MA2P L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {booster pair, area for offset} 360 1945 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1865 0 0 {name=MA2P L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 1895 0 0 {name=l107 lab=AF2P}
 C {lab_pin.sym} 780 1865 0 1 {name=l108 lab=YN}
 C {lab_pin.sym} 820 1835 0 0 {name=l109 lab=ATP}
@@ -213,13 +213,13 @@ C {lab_pin.sym} 380 2185 0 1 {name=l124 lab=IP2}
 C {lab_pin.sym} 420 2215 0 0 {name=l125 lab=AF2P}
 C {lab_pin.sym} 420 2185 0 0 {name=l126 lab=VSS}
 T {matched to MA5} 360 2265 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 2185 0 0 {name=MA7P L=0.75 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 2185 0 0 {name=MA7P L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 2215 0 0 {name=l127 lab=ADP}
 C {lab_pin.sym} 780 2185 0 1 {name=l128 lab=ADP}
 C {lab_pin.sym} 820 2155 0 0 {name=l129 lab=VDDA}
 C {lab_pin.sym} 820 2185 0 0 {name=l130 lab=VDDA}
-T {mirror load} 760 2265 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2185 0 0 {name=MA8P L=0.75 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {mirror load, area for offset} 760 2265 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2185 0 0 {name=MA8P L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 2215 0 0 {name=l131 lab=GP}
 C {lab_pin.sym} 1180 2185 0 1 {name=l132 lab=ADP}
 C {lab_pin.sym} 1220 2155 0 0 {name=l133 lab=VDDA}
@@ -236,12 +236,12 @@ C {lab_pin.sym} 2000 2155 0 0 {name=l139 lab=GP}
 C {lab_pin.sym} 2000 2215 0 0 {name=l140 lab=VSS}
 T {damps the boost loop, no peaking in the main loop gain} 1960 2265 0 0 0.15 0.15 {}
 T {bias from the four currents} -40 2505 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2605 0 0 {name=MB1 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2605 0 0 {name=MB1 L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2575 0 0 {name=l141 lab=IP1}
 C {lab_pin.sym} -20 2605 0 1 {name=l142 lab=IP1}
 C {lab_pin.sym} 20 2635 0 0 {name=l143 lab=VSS}
 C {lab_pin.sym} 20 2605 0 0 {name=l144 lab=VSS}
-T {sink unit, 10 uA} -40 2685 0 0 0.15 0.15 {}
+T {2 sink units, IP1 is 20 uA} -40 2685 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 2605 0 0 {name=MB2 L=1 W=8.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 2575 0 0 {name=l145 lab=IP2}
 C {lab_pin.sym} 380 2605 0 1 {name=l146 lab=IP2}
@@ -254,42 +254,42 @@ C {lab_pin.sym} 780 2605 0 1 {name=l150 lab=IP2}
 C {lab_pin.sym} 820 2635 0 0 {name=l151 lab=VSS}
 C {lab_pin.sym} 820 2605 0 0 {name=l152 lab=VSS}
 T {triode, sets the fold nodes near 0.22 V} 760 2685 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2605 0 0 {name=MB4 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2605 0 0 {name=MB4 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 2635 0 0 {name=l153 lab=IN1}
 C {lab_pin.sym} 1180 2605 0 1 {name=l154 lab=IN1}
 C {lab_pin.sym} 1220 2575 0 0 {name=l155 lab=VDDA}
 C {lab_pin.sym} 1220 2605 0 0 {name=l156 lab=VDDA}
 T {tail unit, 10 uA} 1160 2685 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2605 0 0 {name=MB5 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2605 0 0 {name=MB5 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 2635 0 0 {name=l157 lab=IN2}
 C {lab_pin.sym} 1580 2605 0 1 {name=l158 lab=IN2}
 C {lab_pin.sym} 1620 2575 0 0 {name=l159 lab=VDDA}
 C {lab_pin.sym} 1620 2605 0 0 {name=l160 lab=VDDA}
 T {tail unit, 10 uA} 1560 2685 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2925 0 0 {name=MB6 L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2925 0 0 {name=MB6 L=2 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2895 0 0 {name=l161 lab=VBP}
 C {lab_pin.sym} -20 2925 0 1 {name=l162 lab=IP1}
 C {lab_pin.sym} 20 2955 0 0 {name=l163 lab=VSS}
 C {lab_pin.sym} 20 2925 0 0 {name=l164 lab=VSS}
-T {2 units of MB1, slews the M9 gates after PD} -40 3005 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2925 0 0 {name=MB7 L=1 W=56 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {3 units of MB1, slews the M9 gates after PD} -40 3005 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2925 0 0 {name=MB7 L=1.4 W=117.6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 2955 0 0 {name=l165 lab=VBP}
 C {lab_pin.sym} 380 2925 0 1 {name=l166 lab=VBP}
 C {lab_pin.sym} 420 2895 0 0 {name=l167 lab=VDDA}
 C {lab_pin.sym} 420 2925 0 0 {name=l168 lab=VDDA}
-T {M9 density at 20 uA} 360 3005 0 0 0.15 0.15 {}
+T {M9 density at 30 uA} 360 3005 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 2925 0 0 {name=MB8 L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 2895 0 0 {name=l169 lab=VCP}
 C {lab_pin.sym} 780 2925 0 1 {name=l170 lab=IP1}
 C {lab_pin.sym} 820 2955 0 0 {name=l171 lab=VSS}
 C {lab_pin.sym} 820 2925 0 0 {name=l172 lab=VSS}
 T {2 units of MB1, slews the M7 gates after PD} 760 3005 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 2925 0 0 {name=MB9 L=1 W=56 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2925 0 0 {name=MB9 L=1 W=140 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 2955 0 0 {name=l173 lab=VCP}
 C {lab_pin.sym} 1180 2925 0 1 {name=l174 lab=VCP}
 C {lab_pin.sym} 1220 2895 0 0 {name=l175 lab=YP}
 C {lab_pin.sym} 1220 2925 0 0 {name=l176 lab=VDDA}
-T {M7 density at 20 uA} 1160 3005 0 0 0.15 0.15 {}
+T {wide, keeps MB8 in saturation at ss_hot} 1160 3005 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 2925 0 0 {name=MB10 L=1 W=4.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 2955 0 0 {name=l177 lab=YP}
 C {lab_pin.sym} 1580 2925 0 1 {name=l178 lab=VCP}
@@ -297,7 +297,7 @@ C {lab_pin.sym} 1620 2895 0 0 {name=l179 lab=VDDA}
 C {lab_pin.sym} 1620 2925 0 0 {name=l180 lab=VDDA}
 T {triode, sets M9 Vds near 0.25 V} 1560 3005 0 0 0.15 0.15 {}
 T {power-down clamps and output preset} -40 3185 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3285 0 0 {name=MD1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 3285 0 0 {name=MD1 L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 3315 0 0 {name=l181 lab=PDB}
 C {lab_pin.sym} -20 3285 0 1 {name=l182 lab=PD}
 C {lab_pin.sym} 20 3255 0 0 {name=l183 lab=VDDA}
@@ -369,3 +369,32 @@ C {lab_pin.sym} 1980 3605 0 1 {name=l226 lab=PDB}
 C {lab_pin.sym} 2020 3575 0 0 {name=l227 lab=VCM}
 C {lab_pin.sym} 2020 3605 0 0 {name=l228 lab=VDDA}
 T {output preset} 1960 3685 0 0 0.15 0.15 {}
+T {estimated wire loads} -40 3865 0 0 0.3 0.3 {}
+C {capa.sym} 0 3965 0 0 {name=CWFN m=1 value=6f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 0 3935 0 0 {name=l300 lab=FN}
+C {lab_pin.sym} 0 3995 0 0 {name=l301 lab=VSS}
+T {estimated wire load} -40 4045 0 0 0.15 0.15 {}
+C {capa.sym} 400 3965 0 0 {name=CWFP m=1 value=6f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 400 3935 0 0 {name=l302 lab=FP}
+C {lab_pin.sym} 400 3995 0 0 {name=l303 lab=VSS}
+T {estimated wire load} 360 4045 0 0 0.15 0.15 {}
+C {capa.sym} 800 3965 0 0 {name=CWTAIL m=1 value=6f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 800 3935 0 0 {name=l304 lab=TAIL}
+C {lab_pin.sym} 800 3995 0 0 {name=l305 lab=VSS}
+T {estimated wire load} 760 4045 0 0 0.15 0.15 {}
+C {capa.sym} 1200 3965 0 0 {name=CWSN m=1 value=4f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 1200 3935 0 0 {name=l306 lab=SN}
+C {lab_pin.sym} 1200 3995 0 0 {name=l307 lab=VSS}
+T {estimated wire load} 1160 4045 0 0 0.15 0.15 {}
+C {capa.sym} 1600 3965 0 0 {name=CWSP m=1 value=4f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 1600 3935 0 0 {name=l308 lab=SP}
+C {lab_pin.sym} 1600 3995 0 0 {name=l309 lab=VSS}
+T {estimated wire load} 1560 4045 0 0 0.15 0.15 {}
+C {capa.sym} 2000 3965 0 0 {name=CWGN m=1 value=3f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 2000 3935 0 0 {name=l310 lab=GN}
+C {lab_pin.sym} 2000 3995 0 0 {name=l311 lab=VSS}
+T {estimated wire load} 1960 4045 0 0 0.15 0.15 {}
+C {capa.sym} 2400 3965 0 0 {name=CWGP m=1 value=3f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 2400 3935 0 0 {name=l312 lab=GP}
+C {lab_pin.sym} 2400 3995 0 0 {name=l313 lab=VSS}
+T {estimated wire load} 2360 4045 0 0 0.15 0.15 {}
