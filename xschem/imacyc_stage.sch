@@ -357,52 +357,3 @@ C {lab_pin.sym} 1980 3215 0 1 {name=l202 lab=NA}
 C {lab_pin.sym} 2020 3245 0 0 {name=l203 lab=VSS}
 C {lab_pin.sym} 2020 3215 0 0 {name=l204 lab=VSS}
 T {driver} 1960 3295 0 0 0.15 0.15 {}
-T {estimated wire loads} -40 4655 0 0 0.3 0.3 {}
-C {capa.sym} 0 4755 0 0 {name=CWXP m=1 value=4f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 0 4725 0 0 {name=l231 lab=XP}
-C {lab_pin.sym} 0 4785 0 0 {name=l232 lab=VSS}
-T {estimated wire load} -40 4835 0 0 0.15 0.15 {}
-C {capa.sym} 400 4755 0 0 {name=CWXN m=1 value=4f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 400 4725 0 0 {name=l233 lab=XN}
-C {lab_pin.sym} 400 4785 0 0 {name=l234 lab=VSS}
-T {estimated wire load} 360 4835 0 0 0.15 0.15 {}
-C {capa.sym} 800 4755 0 0 {name=CWT12P m=1 value=4f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 800 4725 0 0 {name=l235 lab=T12P}
-C {lab_pin.sym} 800 4785 0 0 {name=l236 lab=VSS}
-T {estimated wire load} 760 4835 0 0 0.15 0.15 {}
-C {capa.sym} 1200 4755 0 0 {name=CWT12N m=1 value=4f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 1200 4725 0 0 {name=l237 lab=T12N}
-C {lab_pin.sym} 1200 4785 0 0 {name=l238 lab=VSS}
-T {estimated wire load} 1160 4835 0 0 0.15 0.15 {}
-C {capa.sym} 1600 4755 0 0 {name=CWT3P m=1 value=3f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 1600 4725 0 0 {name=l239 lab=T3P}
-C {lab_pin.sym} 1600 4785 0 0 {name=l240 lab=VSS}
-T {estimated wire load} 1560 4835 0 0 0.15 0.15 {}
-C {capa.sym} 2000 4755 0 0 {name=CWT3N m=1 value=3f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 2000 4725 0 0 {name=l241 lab=T3N}
-C {lab_pin.sym} 2000 4785 0 0 {name=l242 lab=VSS}
-T {estimated wire load} 1960 4835 0 0 0.15 0.15 {}
-C {capa.sym} 0 5075 0 0 {name=CWB1P m=1 value=5f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 0 5045 0 0 {name=l243 lab=B1P}
-C {lab_pin.sym} 0 5105 0 0 {name=l244 lab=VSS}
-T {estimated wire load} -40 5155 0 0 0.15 0.15 {}
-C {capa.sym} 400 5075 0 0 {name=CWB1N m=1 value=5f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 400 5045 0 0 {name=l245 lab=B1N}
-C {lab_pin.sym} 400 5105 0 0 {name=l246 lab=VSS}
-T {estimated wire load} 360 5155 0 0 0.15 0.15 {}
-C {capa.sym} 800 5075 0 0 {name=CWB2P m=1 value=5f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 800 5045 0 0 {name=l247 lab=B2P}
-C {lab_pin.sym} 800 5105 0 0 {name=l248 lab=VSS}
-T {estimated wire load} 760 5155 0 0 0.15 0.15 {}
-C {capa.sym} 1200 5075 0 0 {name=CWB2N m=1 value=5f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 1200 5045 0 0 {name=l249 lab=B2N}
-C {lab_pin.sym} 1200 5105 0 0 {name=l250 lab=VSS}
-T {estimated wire load} 1160 5155 0 0 0.15 0.15 {}
-C {capa.sym} 1600 5075 0 0 {name=CWOUTP m=1 value=20f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 1600 5045 0 0 {name=l251 lab=OUTP}
-C {lab_pin.sym} 1600 5105 0 0 {name=l252 lab=VSS}
-T {estimated wire load} 1560 5155 0 0 0.15 0.15 {}
-C {capa.sym} 2000 5075 0 0 {name=CWOUTN m=1 value=20f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 2000 5045 0 0 {name=l253 lab=OUTN}
-C {lab_pin.sym} 2000 5105 0 0 {name=l254 lab=VSS}
-T {estimated wire load} 1960 5155 0 0 0.15 0.15 {}
