@@ -54,3 +54,17 @@ test: all unit rtl-test signoff
 
 clean:
 	rm -rf build
+
+# Drawn cells from their Magic scripts
+LAYOUT_CELLS := imacyc_stage
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+layout: $(patsubst %,build/layout/%.gds,$(LAYOUT_CELLS))
+
+build/layout/imacyc_%.gds: layout/%.tcl layout/lib.tcl | build/layout
+	cd build/layout && $(MAGIC) ../../$< >$*.log 2>&1
+	@grep -q "^drc errors: 0" build/layout/$*.log || { grep "^drc errors" build/layout/$*.log; echo "magic failed on $<"; exit 1; }
+
+build/layout:
+	mkdir -p $@
