@@ -361,8 +361,3 @@ C {lab_pin.sym} 1980 2890 0 1 {name=l218 lab=RBB}
 C {lab_pin.sym} 2020 2920 0 0 {name=l219 lab=VSS}
 C {lab_pin.sym} 2020 2890 0 0 {name=l220 lab=VSS}
 T {inverter} 1960 2970 0 0 0.15 0.15 {}
-T {estimated wire loads} -40 3220 0 0 0.3 0.3 {}
-C {capa.sym} 0 3320 0 0 {name=CWCMC m=1 value=5f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 0 3290 0 0 {name=lw1 lab=CMC}
-C {lab_pin.sym} 0 3350 0 0 {name=lw2 lab=VSS}
-T {estimated wire load} -40 3400 0 0 0.15 0.15 {}
