@@ -267,3 +267,63 @@ proc terminal {net chan {use ""}} {
     set y $track($chan,$net)
     pin $net m3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] $use
 }
+
+# Unit MIM capacitor cell, placed afterwards with getcell
+proc unitcap {} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 gen w 2.35 l 2.35 nx 1 ny 1
+    set cd [instance list celldef gen]
+    select cell gen
+    delete
+    return $cd
+}
+
+proc place {cd name x y} {
+    box [g $x]um [g $y]um [g $x]um [g $y]um
+    getcell $cd child 0 0
+    identify $name
+}
+
+# Substrate guard ring around everything drawn so far; returns its extent
+proc guardring {} {
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    set x1 [expr {$x1 * 0.005 - 1.5}]
+    set y1 [expr {$y1 * 0.005 - 1.5}]
+    set x2 [expr {$x2 * 0.005 + 1.5}]
+    set y2 [expr {$y2 * 0.005 + 1.5}]
+    tap p $x1 $y1 $x2 [expr {$y1 + 0.5}]
+    tap p $x1 [expr {$y2 - 0.5}] $x2 $y2
+    tap p $x1 $y1 [expr {$x1 + 0.5}] $y2
+    tap p [expr {$x2 - 0.5}] $y1 $x2 $y2
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# Tie a track to the ring's right side
+proc tie {chan net x2} {
+    global track
+    set xv [expr {$x2 - 0.25}]
+    set y $track($chan,$net)
+    path m3 0.4 [expr {[tcl::mathfunc::max {*}$track($chan,$net,xs)] + 0.3}] $y $xv $y
+    stack $xv $y
+}
+
+# Magic's own DRC count, printed for make
+proc finish {cell} {
+    select top cell
+    drc check
+    drc catchup
+    puts "drc errors: [drc list count total]"
+    save $cell
+    gds write $cell
+    quit -noprompt
+}
+
+# A fresh top cell: a .mag left by an earlier run would be loaded and drawn over
+proc start {cell} {
+    global topcell
+    set topcell $cell
+    file delete -force $cell.mag
+    load $cell
+}

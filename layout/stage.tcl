@@ -1,7 +1,6 @@
 # imacyc_stage: capacitor array, switches and early-edge gating
 source [file join [file dirname [info script]] lib.tcl]
-set topcell imacyc_stage
-load $topcell
+start imacyc_stage
 
 # Capacitor array
 # Columns 1 to 12 and rows 1 to 10 hold the units, column and row 0 and 13
@@ -13,11 +12,7 @@ set kinds {- T12P T12N T3P T3N T12P T12N T12N T12P T3N T3P T12N T12P}
 set phase {- 0 1 - - 0 1 0 1 - - 0 1}
 set spares {{12 1} {2 1}}
 
-box 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 gen w 2.35 l 2.35 nx 1 ny 1
-set unit [instance list celldef gen]
-select cell gen
-delete
+set unit [unitcap]
 
 proc dummy {c r} {
     global px py
@@ -47,9 +42,7 @@ for {set c 0} {$c <= 13} {incr c} {
             dict incr count $cap
             set name ${cap}_[dict get $count $cap]
         }
-        box [g $x]um [g $y]um [g $x]um [g $y]um
-        getcell $unit child 0 0
-        identify $name
+        place $unit $name $x $y
     }
 }
 puts "units: $count"
@@ -271,24 +264,14 @@ link RST [expr {$xl + 1.6}] TG BG
 
 # Guard ring, tied to VSS on the right
 foreach chan {BC TS TG T2S BS BG BS2} {tracks $chan}
-select top cell
-lassign [box values] x1 y1 x2 y2
-set x1 [expr {$x1 * 0.005 - 1.5}]
-set y1 [expr {$y1 * 0.005 - 1.5}]
-set x2 [expr {$x2 * 0.005 + 1.5}]
-set y2 [expr {$y2 * 0.005 + 1.5}]
-tap p $x1 $y1 $x2 [expr {$y1 + 0.5}]
-tap p $x1 [expr {$y2 - 0.5}] $x2 $y2
-tap p $x1 $y1 [expr {$x1 + 0.5}] $y2
-tap p [expr {$x2 - 0.5}] $y1 $x2 $y2
+lassign [guardring] x1 y1 x2 y2
+
 # Substrate taps along the NMOS rows, joined to the ring on the left
 tap p $x1 [expr {$t1 + 0.75}] [expr {$xt1 + 1.0}] [expr {$t1 + 1.25}]
 tap p $x1 [expr {$t2 - 1.35}] [expr {$xn + 0.5}] [expr {$t2 - 0.85}]
 tap p $x1 [expr {$b1 - 1.35}] [expr {$xr + 1.0}] [expr {$b1 - 0.85}]
 
-set xv [expr {$x2 - 0.25}]
-path m3 0.4 [expr {$xl + 0.8}] $track(T2S,VSS) $xv $track(T2S,VSS)
-stack $xv $track(T2S,VSS)
+tie T2S VSS $x2
 
 # Ports
 terminal VDDA T2S power
@@ -299,10 +282,4 @@ foreach net {XP XN VCMI} {terminal $net TS}
 foreach net {RST RSTB B1O B1OB B2O B2OB DUP DUPB DMID DMIDB DDN DDNB} {terminal $net BG}
 foreach net {T12V T12X T3V T3X P1} {terminal $net TG}
 
-select top cell
-drc check
-drc catchup
-puts "drc errors: [drc list count total]"
-save $topcell
-gds write $topcell
-quit -noprompt
+finish $topcell
