@@ -20,13 +20,13 @@ C {ipin.sym} -600 300 0 0 {name=p11 lab=IP2}
 C {ipin.sym} -600 330 0 0 {name=p12 lab=IN1}
 C {ipin.sym} -600 360 0 0 {name=p13 lab=IN2}
 T {input pair and tail} -40 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=M1 L=0.7 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=M1 L=0.5 W=440 nf=44 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 130 0 0 {name=l1 lab=FN}
 C {lab_pin.sym} -20 100 0 1 {name=l2 lab=INP}
 C {lab_pin.sym} 20 70 0 0 {name=l3 lab=TAIL}
 C {lab_pin.sym} 20 100 0 0 {name=l4 lab=TAIL}
-T {gm for the loaded bandwidth, area for offset} -40 180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 100 0 0 {name=M2 L=0.7 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {weak inversion for gm, area for offset} -40 180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 100 0 0 {name=M2 L=0.5 W=440 nf=44 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 130 0 0 {name=l5 lab=FP}
 C {lab_pin.sym} 380 100 0 1 {name=l6 lab=INN}
 C {lab_pin.sym} 420 70 0 0 {name=l7 lab=TAIL}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 1180 460 0 1 {name=l30 lab=VCP}
 C {lab_pin.sym} 1220 430 0 0 {name=l31 lab=SN}
 C {lab_pin.sym} 1220 460 0 0 {name=l32 lab=VDDA}
 T {low density for ro at 1.2 V out} 1160 540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 460 0 0 {name=M9N L=1 W=200 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 460 0 0 {name=M9N L=2 W=400 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 490 0 0 {name=l33 lab=SN}
 C {lab_pin.sym} 1580 460 0 1 {name=l34 lab=VBP}
 C {lab_pin.sym} 1620 430 0 0 {name=l35 lab=VDDA}
@@ -99,7 +99,7 @@ C {lab_pin.sym} 1180 780 0 1 {name=l50 lab=VCP}
 C {lab_pin.sym} 1220 750 0 0 {name=l51 lab=SP}
 C {lab_pin.sym} 1220 780 0 0 {name=l52 lab=VDDA}
 T {low density for ro at 1.2 V out} 1160 860 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 780 0 0 {name=M9P L=1 W=200 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 780 0 0 {name=M9P L=2 W=400 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 810 0 0 {name=l53 lab=SP}
 C {lab_pin.sym} 1580 780 0 1 {name=l54 lab=VBP}
 C {lab_pin.sym} 1620 750 0 0 {name=l55 lab=VDDA}
@@ -113,13 +113,13 @@ C {lab_pin.sym} -20 1225 0 1 {name=l58 lab=IN1}
 C {lab_pin.sym} 20 1195 0 0 {name=l59 lab=VDDA}
 C {lab_pin.sym} 20 1225 0 0 {name=l60 lab=VDDA}
 T {booster tail, units of MB4} -40 1305 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1225 0 0 {name=MA1N L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1225 0 0 {name=MA1N L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 1255 0 0 {name=l61 lab=AF1N}
 C {lab_pin.sym} 380 1225 0 1 {name=l62 lab=FN}
 C {lab_pin.sym} 420 1195 0 0 {name=l63 lab=ATN}
 C {lab_pin.sym} 420 1225 0 0 {name=l64 lab=ATN}
-T {booster pair} 360 1305 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1225 0 0 {name=MA2N L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {booster pair, area for offset} 360 1305 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1225 0 0 {name=MA2N L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 1255 0 0 {name=l65 lab=AF2N}
 C {lab_pin.sym} 780 1225 0 1 {name=l66 lab=YN}
 C {lab_pin.sym} 820 1195 0 0 {name=l67 lab=ATN}
@@ -149,13 +149,13 @@ C {lab_pin.sym} 380 1545 0 1 {name=l82 lab=IP2}
 C {lab_pin.sym} 420 1575 0 0 {name=l83 lab=AF2N}
 C {lab_pin.sym} 420 1545 0 0 {name=l84 lab=VSS}
 T {matched to MA5} 360 1625 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1545 0 0 {name=MA7N L=0.75 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1545 0 0 {name=MA7N L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 1575 0 0 {name=l85 lab=ADN}
 C {lab_pin.sym} 780 1545 0 1 {name=l86 lab=ADN}
 C {lab_pin.sym} 820 1515 0 0 {name=l87 lab=VDDA}
 C {lab_pin.sym} 820 1545 0 0 {name=l88 lab=VDDA}
-T {mirror load} 760 1625 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1545 0 0 {name=MA8N L=0.75 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {mirror load, area for offset} 760 1625 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1545 0 0 {name=MA8N L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 1575 0 0 {name=l89 lab=GN}
 C {lab_pin.sym} 1180 1545 0 1 {name=l90 lab=ADN}
 C {lab_pin.sym} 1220 1515 0 0 {name=l91 lab=VDDA}
@@ -177,13 +177,13 @@ C {lab_pin.sym} -20 1865 0 1 {name=l100 lab=IN1}
 C {lab_pin.sym} 20 1835 0 0 {name=l101 lab=VDDA}
 C {lab_pin.sym} 20 1865 0 0 {name=l102 lab=VDDA}
 T {booster tail, units of MB4} -40 1945 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1865 0 0 {name=MA1P L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1865 0 0 {name=MA1P L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 1895 0 0 {name=l103 lab=AF1P}
 C {lab_pin.sym} 380 1865 0 1 {name=l104 lab=FP}
 C {lab_pin.sym} 420 1835 0 0 {name=l105 lab=ATP}
 C {lab_pin.sym} 420 1865 0 0 {name=l106 lab=ATP}
-T {booster pair} 360 1945 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1865 0 0 {name=MA2P L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {booster pair, area for offset} 360 1945 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1865 0 0 {name=MA2P L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 1895 0 0 {name=l107 lab=AF2P}
 C {lab_pin.sym} 780 1865 0 1 {name=l108 lab=YN}
 C {lab_pin.sym} 820 1835 0 0 {name=l109 lab=ATP}
@@ -213,13 +213,13 @@ C {lab_pin.sym} 380 2185 0 1 {name=l124 lab=IP2}
 C {lab_pin.sym} 420 2215 0 0 {name=l125 lab=AF2P}
 C {lab_pin.sym} 420 2185 0 0 {name=l126 lab=VSS}
 T {matched to MA5} 360 2265 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 2185 0 0 {name=MA7P L=0.75 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 2185 0 0 {name=MA7P L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 2215 0 0 {name=l127 lab=ADP}
 C {lab_pin.sym} 780 2185 0 1 {name=l128 lab=ADP}
 C {lab_pin.sym} 820 2155 0 0 {name=l129 lab=VDDA}
 C {lab_pin.sym} 820 2185 0 0 {name=l130 lab=VDDA}
-T {mirror load} 760 2265 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2185 0 0 {name=MA8P L=0.75 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {mirror load, area for offset} 760 2265 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2185 0 0 {name=MA8P L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 2215 0 0 {name=l131 lab=GP}
 C {lab_pin.sym} 1180 2185 0 1 {name=l132 lab=ADP}
 C {lab_pin.sym} 1220 2155 0 0 {name=l133 lab=VDDA}
@@ -272,7 +272,7 @@ C {lab_pin.sym} -20 2925 0 1 {name=l162 lab=IP1}
 C {lab_pin.sym} 20 2955 0 0 {name=l163 lab=VSS}
 C {lab_pin.sym} 20 2925 0 0 {name=l164 lab=VSS}
 T {2 units of MB1, slews the M9 gates after PD} -40 3005 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2925 0 0 {name=MB7 L=1 W=56 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2925 0 0 {name=MB7 L=2 W=112 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 2955 0 0 {name=l165 lab=VBP}
 C {lab_pin.sym} 380 2925 0 1 {name=l166 lab=VBP}
 C {lab_pin.sym} 420 2895 0 0 {name=l167 lab=VDDA}
@@ -369,3 +369,32 @@ C {lab_pin.sym} 1980 3605 0 1 {name=l226 lab=PDB}
 C {lab_pin.sym} 2020 3575 0 0 {name=l227 lab=VCM}
 C {lab_pin.sym} 2020 3605 0 0 {name=l228 lab=VDDA}
 T {output preset} 1960 3685 0 0 0.15 0.15 {}
+T {estimated wire loads} -40 3865 0 0 0.3 0.3 {}
+C {capa.sym} 0 3965 0 0 {name=CWFN m=1 value=6f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 0 3935 0 0 {name=l300 lab=FN}
+C {lab_pin.sym} 0 3995 0 0 {name=l301 lab=VSS}
+T {estimated wire load} -40 4045 0 0 0.15 0.15 {}
+C {capa.sym} 400 3965 0 0 {name=CWFP m=1 value=6f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 400 3935 0 0 {name=l302 lab=FP}
+C {lab_pin.sym} 400 3995 0 0 {name=l303 lab=VSS}
+T {estimated wire load} 360 4045 0 0 0.15 0.15 {}
+C {capa.sym} 800 3965 0 0 {name=CWTAIL m=1 value=6f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 800 3935 0 0 {name=l304 lab=TAIL}
+C {lab_pin.sym} 800 3995 0 0 {name=l305 lab=VSS}
+T {estimated wire load} 760 4045 0 0 0.15 0.15 {}
+C {capa.sym} 1200 3965 0 0 {name=CWSN m=1 value=4f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 1200 3935 0 0 {name=l306 lab=SN}
+C {lab_pin.sym} 1200 3995 0 0 {name=l307 lab=VSS}
+T {estimated wire load} 1160 4045 0 0 0.15 0.15 {}
+C {capa.sym} 1600 3965 0 0 {name=CWSP m=1 value=4f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 1600 3935 0 0 {name=l308 lab=SP}
+C {lab_pin.sym} 1600 3995 0 0 {name=l309 lab=VSS}
+T {estimated wire load} 1560 4045 0 0 0.15 0.15 {}
+C {capa.sym} 2000 3965 0 0 {name=CWGN m=1 value=3f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 2000 3935 0 0 {name=l310 lab=GN}
+C {lab_pin.sym} 2000 3995 0 0 {name=l311 lab=VSS}
+T {estimated wire load} 1960 4045 0 0 0.15 0.15 {}
+C {capa.sym} 2400 3965 0 0 {name=CWGP m=1 value=3f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 2400 3935 0 0 {name=l312 lab=GP}
+C {lab_pin.sym} 2400 3995 0 0 {name=l313 lab=VSS}
+T {estimated wire load} 2360 4045 0 0 0.15 0.15 {}
