@@ -56,7 +56,7 @@ clean:
 	rm -rf build
 
 # Drawn cells from their Magic scripts
-LAYOUT_CELLS := imacyc_stage imacyc_cmfb
+LAYOUT_CELLS := imacyc_stage imacyc_cmfb imacyc_ota
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout

@@ -327,3 +327,61 @@ proc start {cell} {
     file delete -force $cell.mag
     load $cell
 }
+
+# Row of devices {name model w l nf a b gate} with gates up: a gate channel
+# above, the source/drain channel below, body taps along both edges and, for
+# PMOS, the well. Returns the band's bottom.
+proc band {name ytop x0 gap devices body {ring 0}} {
+    global track
+    set pmos [string match p* [lindex $devices 0 1]]
+    set kind [expr {$pmos ? "n" : "p"}]
+    set gnets [lsort -unique [concat [lmap d $devices {lindex $d 7}] $body]]
+    set sdnets [lsort -unique [concat [lmap d $devices {lindex $d 5}] [lmap d $devices {lindex $d 6}] $body]]
+    set wmax [tcl::mathfunc::max {*}[lmap d $devices {expr {double([lindex $d 2]) / [lindex $d 4]}}]]
+
+    set g0 [expr {$ytop - 0.8 * [llength $gnets]}]
+    channel ${name}G $g0 $gnets
+    set yt [expr {$g0 - 0.6}]
+    set yedge [expr {$yt - 1.0}]
+    set xend [row top $yedge $x0 $gap $devices]
+    set yb [expr {$yedge - $wmax - 0.9}]
+    set s0 [expr {$yb - 0.6 - 0.8 * [llength $sdnets]}]
+    channel ${name}S $s0 $sdnets
+    foreach d $devices {
+        lassign $d dname - - - - a b gate
+        hook $dname a ${name}S $a
+        hook $dname b ${name}S $b
+        hook $dname g ${name}G $gate
+    }
+
+    set xl [expr {$x0 - 2.0}]
+    set xr [expr {$xend + 1.0}]
+    foreach y [list $yt $yb] chan [list ${name}G ${name}S] {
+        tap $kind $xl [expr {$y - 0.25}] $xr [expr {$y + 0.25}]
+        via mcon [expr {$x0 - 1.0}] $y
+        via via1 [expr {$x0 - 1.0}] $y
+        drop [expr {$x0 - 1.0}] $y $chan $body
+    }
+    if {$ring} {
+        tap $kind $xl [expr {$yb - 0.25}] [expr {$xl + 0.5}] [expr {$yt + 0.25}]
+        tap $kind [expr {$xr - 0.5}] [expr {$yb - 0.25}] $xr [expr {$yt + 0.25}]
+    }
+    if {$pmos} {
+        rect nwell [expr {$xl - 0.6}] [expr {$yb - 0.7}] [expr {$xr + 0.6}] [expr {$yt + 0.7}]
+    }
+    return $s0
+}
+
+# Metal 4 line joining a net's tracks in every channel that has one
+proc bus {net x} {
+    global track
+    set ys {}
+    foreach key [array names track *,$net] {
+        lappend ys $track($key)
+        via via3 $x $track($key)
+        lappend track($key,xs) $x
+    }
+    if {[llength $ys] > 1} {
+        path m4 0.4 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] $x [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    }
+}
