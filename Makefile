@@ -56,7 +56,7 @@ clean:
 	rm -rf build
 
 # Drawn cells from their Magic scripts
-LAYOUT_CELLS := imacyc_stage imacyc_cmfb imacyc_ota
+LAYOUT_CELLS := imacyc_stage imacyc_cmfb imacyc_ota imacyc_mdac
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout
@@ -65,6 +65,8 @@ layout: $(patsubst %,build/layout/%.gds,$(LAYOUT_CELLS))
 build/layout/imacyc_%.gds: layout/%.tcl layout/lib.tcl | build/layout
 	cd build/layout && $(MAGIC) ../../$< >$*.log 2>&1
 	@grep -q "^drc errors: 0" build/layout/$*.log || { grep "^drc errors" build/layout/$*.log; echo "magic failed on $<"; exit 1; }
+
+build/layout/imacyc_mdac.gds: build/layout/imacyc_stage.gds build/layout/imacyc_ota.gds build/layout/imacyc_cmfb.gds
 
 build/layout:
 	mkdir -p $@

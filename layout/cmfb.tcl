@@ -129,7 +129,8 @@ foreach net $logicnets {
 }
 
 foreach chan {CA S1 G S2} {tracks $chan}
-lassign [guardring] x1 y1 x2 y2
+guardring
+lassign $ring x1 y1 x2 y2
 tap p $x1 [expr {$n1 - 1.35}] [expr {$xr - 1.0}] [expr {$n1 - 0.85}]
 tie S1 VSS $x2
 

@@ -260,12 +260,15 @@ proc stack {x y} {
     via via2 $x $y
 }
 
-# Port label on the left end of a net's track
+# Port on a net's track, brought out on metal 3 to 1 um past the ring's left
+# side, where the parent lands on it
 proc terminal {net chan {use ""}} {
-    global track
-    set x [expr {[tcl::mathfunc::min {*}$track($chan,$net,xs)] - 0.1}]
+    global track ring ports
+    set x [expr {[lindex $ring 0] - 1.0}]
     set y $track($chan,$net)
-    pin $net m3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] $use
+    path m3 0.4 $x $y [expr {[tcl::mathfunc::min {*}$track($chan,$net,xs)] - 0.3}] $y
+    pin $net m3 $x [expr {$y - 0.2}] [expr {$x + 0.4}] [expr {$y + 0.2}] $use
+    lappend ports [list $net $x $y]
 }
 
 # Unit MIM capacitor cell, placed afterwards with getcell
@@ -297,7 +300,7 @@ proc guardring {} {
     tap p $x1 [expr {$y2 - 0.5}] $x2 $y2
     tap p $x1 $y1 [expr {$x1 + 0.5}] $y2
     tap p [expr {$x2 - 0.5}] $y1 $x2 $y2
-    return [list $x1 $y1 $x2 $y2]
+    set ::ring [list $x1 $y1 $x2 $y2]
 }
 
 # Tie a track to the ring's right side
@@ -309,8 +312,15 @@ proc tie {chan net x2} {
     stack $xv $y
 }
 
-# Magic's own DRC count, printed for make
+# Magic's own DRC count, printed for make, and the ports and ring for the parent
 proc finish {cell} {
+    global ring ports
+    if {[info exists ports]} {
+        set out [open $cell.ports w]
+        puts $out "RING $ring"
+        foreach p $ports {puts $out $p}
+        close $out
+    }
     select top cell
     drc check
     drc catchup

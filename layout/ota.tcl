@@ -154,7 +154,8 @@ foreach net [lsort [dict keys $nets]] {
 
 foreach key [array names track *,*,xs] {lappend chans [lindex [split $key ,] 0]}
 foreach chan [lsort -unique $chans] {tracks $chan}
-lassign [guardring] x1 y1 x2 y2
+guardring
+lassign $ring x1 y1 x2 y2
 tie NBS VSS $x2
 
 # Ports

@@ -264,7 +264,8 @@ link RST [expr {$xl + 1.6}] TG BG
 
 # Guard ring, tied to VSS on the right
 foreach chan {BC TS TG T2S BS BG BS2} {tracks $chan}
-lassign [guardring] x1 y1 x2 y2
+guardring
+lassign $ring x1 y1 x2 y2
 
 # Substrate taps along the NMOS rows, joined to the ring on the left
 tap p $x1 [expr {$t1 + 0.75}] [expr {$xt1 + 1.0}] [expr {$t1 + 1.25}]
