@@ -385,13 +385,13 @@ proc band {name ytop x0 gap devices body {ring 0}} {
 # Metal 4 line joining a net's tracks in every channel that has one
 proc bus {net x} {
     global track
+    set keys [array names track *,$net]
+    if {[llength $keys] < 2} return
     set ys {}
-    foreach key [array names track *,$net] {
+    foreach key $keys {
         lappend ys $track($key)
         via via3 $x $track($key)
         lappend track($key,xs) $x
     }
-    if {[llength $ys] > 1} {
-        path m4 0.4 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] $x [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
-    }
+    path m4 0.4 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] $x [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
 }

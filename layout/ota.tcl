@@ -2,10 +2,12 @@
 source [file join [file dirname [info script]] lib.tcl]
 start imacyc_ota
 
-# PMOS on VDDA: output sources and cascodes mirrored about the bias devices
+# PMOS on VDDA: output sources and cascodes mirrored, then the bias devices
 set pvdd {
     {M9N pfet_01v8 400 2 20 SN VDDA VBP}
     {M7N pfet_01v8 200 1 10 OUTN SN VCP}
+    {M7P pfet_01v8 200 1 10 OUTP SP VCP}
+    {M9P pfet_01v8 400 2 20 SP VDDA VBP}
     {MB7 pfet_01v8 112 2 4 VBP VDDA VBP}
     {MD1 pfet_01v8 1 0.15 1 PDB VDDA PD}
     {MD5 pfet_01v8 1 0.15 1 IN1 VDDA PDB}
@@ -14,10 +16,10 @@ set pvdd {
     {MD8 pfet_01v8 1 0.15 1 VCP VDDA PDB}
     {MB9 pfet_01v8 56 1 2 VCP YP VCP}
     {MB10 pfet_01v8 4.4 1 2 YP VDDA VCP}
-    {M7P pfet_01v8 200 1 10 OUTP SP VCP}
-    {M9P pfet_01v8 400 2 20 SP VDDA VBP}
 }
 set plvt {
+    {MD10 pfet_01v8_lvt 1 0.35 1 OUTP VCM PDB}
+    {MD12 pfet_01v8_lvt 1 0.35 1 OUTN VCM PDB}
     {MA7N pfet_01v8_lvt 10 2 1 ADN VDDA ADN}
     {MA8N pfet_01v8_lvt 10 2 1 GN VDDA ADN}
     {MA0N pfet_01v8_lvt 20 1 2 ATN VDDA IN1}
@@ -28,8 +30,6 @@ set plvt {
     {MA0P pfet_01v8_lvt 20 1 2 ATP VDDA IN1}
     {MA8P pfet_01v8_lvt 10 2 1 GP VDDA ADP}
     {MA7P pfet_01v8_lvt 10 2 1 ADP VDDA ADP}
-    {MD10 pfet_01v8_lvt 1 0.35 1 OUTP VCM PDB}
-    {MD12 pfet_01v8_lvt 1 0.35 1 OUTN VCM PDB}
 }
 
 # Input pair, one finger an instance: the rows run A B A B and B A B A,
@@ -66,7 +66,8 @@ set boostp {
     {MA1P pfet_01v8_lvt 32 1 4 AF1P ATP FP}
 }
 
-# NMOS: folding sinks and cascodes mirrored, then bias and power-down
+# NMOS: folding sinks and cascodes mirrored; output presets first, where the
+# output lines leave, then bias and power-down
 set nfold {
     {MA3N nfet_01v8 16 2 2 AF1N VSS IP1}
     {MA4N nfet_01v8 16 2 2 AF2N VSS IP1}
@@ -80,6 +81,8 @@ set nfold {
     {MA3P nfet_01v8 16 2 2 AF1P VSS IP1}
 }
 set nbias {
+    {MD9 nfet_01v8_lvt 1 0.15 1 OUTP VCM PD}
+    {MD11 nfet_01v8_lvt 1 0.15 1 OUTN VCM PD}
     {MDN nfet_01v8 1 0.15 1 GN VSS PD}
     {MA5N nfet_01v8 6 0.5 1 GN AF1N IP2}
     {MA6N nfet_01v8 6 0.5 1 ADN AF2N IP2}
@@ -94,8 +97,6 @@ set nbias {
     {MA6P nfet_01v8 6 0.5 1 ADP AF2P IP2}
     {MA5P nfet_01v8 6 0.5 1 GP AF1P IP2}
     {MDP nfet_01v8 1 0.15 1 GP VSS PD}
-    {MD9 nfet_01v8_lvt 1 0.15 1 OUTP VCM PD}
-    {MD11 nfet_01v8_lvt 1 0.15 1 OUTN VCM PD}
 }
 
 set y 0
@@ -133,10 +134,17 @@ foreach c {0 1 2 3} net {GN GP GP GN} {
     drop [expr {$x + 2.6}] $yc CC VSS
 }
 
-# One metal 4 line a net, right of every band
+# One metal 4 line a net: port nets on the left, where the ports leave,
+# with the supplies between the two sides of each pair; the rest on the right
 set nets {}
 foreach key [array names track *,*] {
     if {![string match *,xs $key]} {dict lappend nets [lindex [split $key ,] 1] [lindex [split $key ,] 0]}
+}
+set left {INP VSS INN VDDA OUTP VCM OUTN CMC PD IP1 IP2 IN1 IN2}
+set xb -4.0
+foreach net $left {
+    bus $net $xb
+    set xb [expr {$xb - 0.8}]
 }
 set xb 0
 foreach chan {PV PL PA PB BN BP NF NB} {
@@ -146,7 +154,7 @@ foreach chan {PV PL PA PB BN BP NF NB} {
 }
 set xb [expr {$xb + 2.0}]
 foreach net [lsort [dict keys $nets]] {
-    if {[llength [dict get $nets $net]] > 1} {
+    if {[llength [dict get $nets $net]] > 1 && [lsearch $left $net] < 0} {
         bus $net $xb
         set xb [expr {$xb + 0.8}]
     }
