@@ -26,15 +26,34 @@ proc portat {cell net} {
     }
 }
 
-# Nets of more than one leaf meet in a channel below; XP and XN, the summing
-# nodes, run straight across from the stage to the OTA instead
+# Nets of more than one leaf meet in a channel below, the outputs apart with
+# a supply between them; XP and XN, the summing nodes, run straight across
+# from the stage to the OTA instead
 set users [dict create]
 foreach cell $leaves {
     foreach p $leafports($cell) {dict lappend users [netof $cell [lindex $p 0]] $cell}
 }
 set shared {}
+foreach net {OUTP VSS OUTN VDDA CMC VCM IP1 VCMI PD P1} {
+    if {[llength [dict get $users $net]] > 1} {lappend shared $net}
+}
 dict for {net cells} $users {
-    if {[llength $cells] > 1 && $net ni {XP XN}} {lappend shared $net}
+    if {[llength $cells] > 1 && $net ni [concat $shared XP XN]} {error "$net joins leaves but has no track"}
+}
+
+# Each leaf's shared ports in track order, so that its landing lines keep
+# a supply between the two outputs
+foreach cell $leaves {
+    set sorted {}
+    foreach net $shared {
+        foreach p $leafports($cell) {
+            if {[netof $cell [lindex $p 0]] eq $net} {lappend sorted $p}
+        }
+    }
+    foreach p $leafports($cell) {
+        if {[netof $cell [lindex $p 0]] ni $shared} {lappend sorted $p}
+    }
+    set leafports($cell) $sorted
 }
 foreach cell $leaves {
     set count($cell) 0
