@@ -134,29 +134,22 @@ foreach c {0 1 2 3} net {GN GP GP GN} {
     drop [expr {$x + 2.6}] $yc CC VSS
 }
 
-# One metal 4 line a net: port nets on the left, where the ports leave,
-# with the supplies between the two sides of each pair; the rest on the right
+# One metal 4 line a net, all on the left where the bands start: outputs,
+# inputs and folding nodes nearest, each pair with a supply or TAIL between
 set nets {}
 foreach key [array names track *,*] {
     if {![string match *,xs $key]} {dict lappend nets [lindex [split $key ,] 1] [lindex [split $key ,] 0]}
 }
-set left {INP VSS INN VDDA OUTP VCM OUTN CMC PD IP1 IP2 IN1 IN2}
+set order {OUTP VSS OUTN INP TAIL INN FN VDDA FP GN VCM GP SN SP VCP VBP AF1N AF2N AF1P AF2P
+    ATN ATP ADN ADP YN YP PDB CMC PD IP1 IP2 IN1 IN2}
+foreach net [dict keys $nets] {
+    if {$net ni $order} {error "$net has no place in the bus order"}
+}
 set xb -4.0
-foreach net $left {
-    bus $net $xb
-    set xb [expr {$xb - 0.8}]
-}
-set xb 0
-foreach chan {PV PL PA PB BN BP NF NB} {
-    foreach key [array names track ${chan}*,*,xs] {
-        set xb [expr {max($xb, [tcl::mathfunc::max {*}$track($key)])}]
-    }
-}
-set xb [expr {$xb + 2.0}]
-foreach net [lsort [dict keys $nets]] {
-    if {[llength [dict get $nets $net]] > 1 && [lsearch $left $net] < 0} {
+foreach net $order {
+    if {[dict exists $nets $net] && [llength [dict get $nets $net]] > 1} {
         bus $net $xb
-        set xb [expr {$xb + 0.8}]
+        set xb [expr {$xb - 0.8}]
     }
 }
 
