@@ -312,7 +312,8 @@ proc tie {chan net x2} {
     stack $xv $y
 }
 
-# Magic's own DRC count, printed for make, and the ports and ring for the parent
+# Magic's own DRC count, printed for make, the ports and ring for the parent,
+# and the cell with its kit cells; the parent saves only itself
 proc finish {cell} {
     global ring ports
     if {[info exists ports]} {
@@ -325,7 +326,7 @@ proc finish {cell} {
     drc check
     drc catchup
     puts "drc errors: [drc list count total]"
-    save $cell
+    if {[info exists ports]} {writeall force} else {save $cell}
     gds write $cell
     quit -noprompt
 }
