@@ -53,8 +53,7 @@ proc pin {name layer x1 y1 x2 y2 {use ""}} {
 
 # Kit transistor, origin placed so that the diffusion edge on the gate side
 # lies at yedge and the finger centre at x. Pins are kept in ::dev(NAME,*):
-# g is the gate landing on metal 2, a and b the source/drain landings, bbox
-# the extent.
+# g is the gate landing on metal 2, a and b the source/drain landings.
 # Multi-finger devices whose gate contacts alternate (short L) are drawn as
 # finger-sized instances side by side, since a bar joining their gates would
 # have to touch the kit cell's poly contacts.
@@ -63,16 +62,13 @@ proc mos {name model w l nf x yedge side} {
     if {$nf > 1 && $l < 0.25} {
         set wf [expr {double($w) / $nf}]
         foreach key {g a b} {set dev($name,$key) {}}
-        set bb {}
         lassign [kitcell $model $wf $l 1 $side] cd width
         set pitch [expr {$width + 0.3}]
         for {set k 1} {$k <= $nf} {incr k} {
             set xf [expr {$x + ($k - ($nf + 1) / 2.0) * $pitch}]
             finger ${name}_$k $model $wf $l 1 $xf $yedge $side
             foreach key {g a b} {lappend dev($name,$key) {*}$dev(${name}_$k,$key)}
-            lappend bb $dev(${name}_$k,bbox)
         }
-        set dev($name,bbox) [list [lindex $bb 0 0] [lindex $bb 0 1] [lindex $bb end 2] [lindex $bb end 3]]
         return
     }
     finger $name $model $w $l $nf $x $yedge $side
@@ -95,6 +91,9 @@ proc finger {name model w l nf x yedge side} {
     global dev
     set cd [lindex [kitcell $model $w $l $nf $side] 0]
 
+    # The kit cell's gate pads sit 0.275 um (NMOS) or 0.32 um (PMOS) off the
+    # diffusion, which is off the cell's centre by 0.155 or 0.18 um, as read
+    # from its GDS; the finger pitch is L + 0.29 um.
     set pmos [string match p* $model]
     set wf [expr {double($w) / $nf}]
     set gap [expr {$pmos ? 0.32 : 0.275}]
@@ -108,9 +107,6 @@ proc finger {name model w l nf x yedge side} {
     box [g $x]um [g $y]um [g $x]um [g $y]um
     getcell $cd child 0 0
     identify $name
-    select cell $name
-    lassign [box values] llx lly urx ury
-    select clear
 
     set db [expr {$y - $wf / 2.0 + $shift}]
     set dt [expr {$y + $wf / 2.0 + $shift}]
@@ -160,8 +156,6 @@ proc finger {name model w l nf x yedge side} {
         lappend dev($name,[expr {$k % 2 ? "b" : "a"}]) [list $xs $ysd]
         incr k
     }
-    set dev($name,bbox) [list [expr {$llx * 0.005}] [expr {$lly * 0.005}] \
-                             [expr {$urx * 0.005}] [expr {$ury * 0.005}]]
 }
 
 # Horizontal metal 3 tracks, one a net, bottom up from y0; returns the top
