@@ -20,8 +20,9 @@ for {set c 0} {$c < 8} {incr c} {
     }
 }
 
-# Top plates straight down on metal 4, bottom plates on metal 2 to the right
-channel CA -11.2 {OUTN OUTP BON AON BOP AOP BCN ACN BCP ACP CMC}
+# Top plates straight down on metal 4, bottom plates on metal 2 to the
+# right; the outputs at the two ends of every channel
+channel CA -11.2 {OUTN AON BON BCN ACN CMC ACP BCP BOP AOP OUTP}
 for {set c 0} {$c < 8} {incr c} {
     set x [expr {$c * $px}]
     set net [lindex $tops $c]
@@ -62,7 +63,7 @@ set mirror {
     {AN4 ACN CMC P2 P2B} {AN3 AON OUTN P2 P2B} {AN2 ACN VREF RA RAB} {AN1 AON VCM RA RAB}
 }
 
-set sd {AOP ACP BOP BCP AON ACN BON BCN VCM VREF OUTP OUTN CMC VBN VCMI}
+set sd {OUTP AOP ACP BOP BCP VCM VREF CMC VBN VCMI BCN BON ACN AON OUTN}
 set logicnets {PDB RAB RA RBB RB}
 set s10 [expr {-11.2 - 0.6 - 16.8}]
 channel S1 $s10 [concat $sd $logicnets VSS]
@@ -114,7 +115,7 @@ rect nwell -4.1 [expr {$ytap - 0.8}] [expr {$xr + 0.1}] [expr {$p1 + 0.5}]
 
 # Links between channels
 set xl -5.0
-foreach net {OUTN OUTP BON AON BOP AOP BCN ACN BCP ACP CMC} {
+foreach net {OUTN AON BON BCN ACN CMC ACP BCP BOP AOP OUTP} {
     link $net $xl CA S1
     set xl [expr {$xl - 0.8}]
 }

@@ -333,6 +333,27 @@ proc start {cell} {
     load $cell
 }
 
+# Channel order with the two sides of each differential pair at opposite
+# ends, so that they couple to each other as little as the channel allows
+set pairs {OUTP OUTN INP INN FP FN GP GN SP SN AF1P AF1N AF2P AF2N ATP ATN ADP ADN}
+proc apart {nets} {
+    global pairs
+    set first {}
+    set middle {}
+    set last {}
+    foreach net [lsort -unique $nets] {
+        set k [lsearch $pairs $net]
+        if {$k < 0} {
+            lappend middle $net
+        } elseif {$k % 2 == 0} {
+            lappend first $net
+        } else {
+            set last [linsert $last 0 $net]
+        }
+    }
+    concat $first $middle $last
+}
+
 # Row of devices {name model w l nf a b gate} with gates up: a gate channel
 # above, the source/drain channel below, body taps along both edges and, for
 # PMOS, the well. Returns the band's bottom.
@@ -340,8 +361,8 @@ proc band {name ytop x0 gap devices body {ring 0}} {
     global track
     set pmos [string match p* [lindex $devices 0 1]]
     set kind [expr {$pmos ? "n" : "p"}]
-    set gnets [lsort -unique [concat [lmap d $devices {lindex $d 7}] $body]]
-    set sdnets [lsort -unique [concat [lmap d $devices {lindex $d 5}] [lmap d $devices {lindex $d 6}] $body]]
+    set gnets [apart [concat [lmap d $devices {lindex $d 7}] $body]]
+    set sdnets [apart [concat [lmap d $devices {lindex $d 5}] [lmap d $devices {lindex $d 6}] $body]]
     set wmax [tcl::mathfunc::max {*}[lmap d $devices {expr {double([lindex $d 2]) / [lindex $d 4]}}]]
 
     set g0 [expr {$ytop - 0.8 * [llength $gnets]}]

@@ -57,12 +57,23 @@ proc outer {cell net} {
     list [expr {$dx + $dir * $x}] [expr {$dy + $dir * $y}] $dir
 }
 
-# Summing nodes straight across
+# Summing nodes across the column, with a jog next to the stage where the
+# two ports are not level
+set k 0
 foreach a {XP XN} b {INN INP} {
     lassign [outer imacyc_stage $a] xa ya
     lassign [outer imacyc_ota $b] xb yb
-    if {abs($ya - $yb) > 0.01} {error "$a and $b are not level"}
-    path m3 0.4 [expr {$xb - 0.2}] $ya [expr {$xa + 0.2}] $ya
+    if {abs($ya - $yb) < 0.01} {
+        path m3 0.4 [expr {$xb - 0.2}] $ya [expr {$xa + 0.2}] $ya
+    } else {
+        set xj [expr {$xa - 1.5 - 0.8 * $k}]
+        path m3 0.4 [expr {$xb - 0.2}] $yb $xj $yb
+        via via3 $xj $yb
+        path m4 0.4 $xj [expr {min($ya, $yb) - 0.2}] $xj [expr {max($ya, $yb) + 0.2}]
+        via via3 $xj $ya
+        path m3 0.4 $xj $ya [expr {$xa + 0.2}] $ya
+        incr k
+    }
 }
 
 # One metal 4 line a shared net, the outputs apart with a supply between

@@ -75,7 +75,7 @@ foreach spare $spares {
 set ytop [expr {11 * $py + 1.375}]
 channel BC -8.0 {OUTN B2N B1N OUTP B2P B1P VSS}
 set ts0 [expr {$ytop + 1.4}]
-set ts1 [channel TS $ts0 {T3N T12N T3P T12P VCMI XN XP}]
+set ts1 [channel TS $ts0 {XN T3N T12N VCMI T12P T3P XP}]
 
 # Top plates: metal 4 along each column, out through the channel to its left
 # above the last unit, since the dummies' metal 4 fills the column itself
