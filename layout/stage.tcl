@@ -73,7 +73,7 @@ foreach spare $spares {
 
 # Channels around the array
 set ytop [expr {11 * $py + 1.375}]
-channel BC -8.0 {OUTN B2N B1N OUTP B2P B1P VSS}
+channel BC -8.0 {OUTP B1P B2P VSS B2N B1N OUTN}
 set ts0 [expr {$ytop + 1.4}]
 set ts1 [channel TS $ts0 {XN T3N T12N VCMI T12P T3P XP}]
 
@@ -199,7 +199,7 @@ foreach net {NOE T12XB T12XE NA T3XE} {
 # Bottom-plate, DAC and reset transmission gates
 set bs1 [expr {-8.0 - 0.6}]
 set bs0 [expr {$bs1 - 7.2}]
-channel BS $bs0 {OUTN B2N B1N VCM VREFN VREFP OUTP B2P B1P}
+channel BS $bs0 {OUTP B1P B2P VREFP VCM VREFN B2N B1N OUTN}
 set b1 [expr {$bs0 - 0.6 - 5.0}]
 set bg0 [expr {$b1 - 1.0 - 9.6}]
 channel BG $bg0 {RSTB DMIDB DDNB DUPB B2OB B1OB RST DMID DDN DUP B2O B1O}
@@ -226,7 +226,7 @@ foreach t $tgs {
 }
 set xr [expr {$x - 1.8}]
 set ytap [expr {$b2 - 10 - 1.0}]
-set bs2 [channel BS2 [expr {$ytap - 0.9 - 8.0}] {VDDA OUTN B2N B1N VCM VREFN VREFP OUTP B2P B1P}]
+set bs2 [channel BS2 [expr {$ytap - 0.9 - 8.0}] {OUTP B1P B2P VREFP VDDA VCM VREFN B2N B1N OUTN}]
 foreach t $tgs {
     lassign $t name a b gate
     hook MN$name a BS $a
