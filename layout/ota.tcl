@@ -2,12 +2,16 @@
 source [file join [file dirname [info script]] lib.tcl]
 start imacyc_ota
 
-# PMOS on VDDA: output sources and cascodes mirrored, then the bias devices
+# PMOS on VDDA: output sources and cascodes mirrored, each source in two
+# halves over two bands to keep the bands short, then the bias devices
 set pvdd {
-    {M9N pfet_01v8 400 2 20 SN VDDA VBP}
+    {M9N_1 pfet_01v8 200 2 10 SN VDDA VBP}
     {M7N pfet_01v8 200 1 10 OUTN SN VCP}
     {M7P pfet_01v8 200 1 10 OUTP SP VCP}
-    {M9P pfet_01v8 400 2 20 SP VDDA VBP}
+    {M9P_1 pfet_01v8 200 2 10 SP VDDA VBP}
+}
+set pbias {
+    {M9N_2 pfet_01v8 200 2 10 SN VDDA VBP}
     {MB7 pfet_01v8 112 2 4 VBP VDDA VBP}
     {MD1 pfet_01v8 1 0.15 1 PDB VDDA PD}
     {MD5 pfet_01v8 1 0.15 1 IN1 VDDA PDB}
@@ -16,6 +20,7 @@ set pvdd {
     {MD8 pfet_01v8 1 0.15 1 VCP VDDA PDB}
     {MB9 pfet_01v8 56 1 2 VCP YP VCP}
     {MB10 pfet_01v8 4.4 1 2 YP VDDA VCP}
+    {M9P_2 pfet_01v8 200 2 10 SP VDDA VBP}
 }
 set plvt {
     {MD10 pfet_01v8_lvt 1 0.35 1 OUTP VCM PDB}
@@ -101,6 +106,7 @@ set nbias {
 
 set y 0
 set y [band PV $y 0 1.2 $pvdd VDDA]
+set y [band PW [expr {$y - 1.5}] 0 1.2 $pbias VDDA]
 set y [band PL [expr {$y - 1.5}] 0 1.2 $plvt VDDA]
 set y [band PA [expr {$y - 2.0}] 0 0.3 [numbered [pairrow A]] TAIL 1]
 set y [band PB [expr {$y - 2.0}] 0 0.3 [numbered [pairrow B]] TAIL 1]

@@ -3,9 +3,10 @@ source [file join [file dirname [info script]] lib.tcl]
 start imacyc_stage
 
 # Capacitor array
-# Columns 1 to 12 and rows 1 to 10 hold the units, column and row 0 and 13
-# (row 11) the dummy ring. A column shares one top plate, and C1 and C2
-# alternate along it with the phase mirrored about the centre.
+# Columns 1 to 12 and rows 1 to 10 hold the 118 units, columns 0 and 13 and
+# rows 0 and 11 the dummy ring. A column shares one top plate, and C1 and C2
+# alternate along it with the phase mirrored about the centre; the two slots
+# left over, at the foot of columns 2 and 12, hold dummies too.
 set px 6.8
 set py 3.9
 set kinds {- T12P T12N T3P T3N T12P T12N T12N T12P T3N T3P T12N T12P}
@@ -26,8 +27,8 @@ for {set c 0} {$c <= 13} {incr c} {
     for {set r 0} {$r <= 11} {incr r} {
         set x [expr {$c * $px}]
         set y [expr {$r * $py}]
-        set ring [expr {$c == 0 || $c == 13 || $r == 0 || $r == 11}]
-        if {$ring || [lsearch $spares [list $c $r]] >= 0} {
+        set edge [expr {$c == 0 || $c == 13 || $r == 0 || $r == 11}]
+        if {$edge || [lsearch $spares [list $c $r]] >= 0} {
             set name D_${c}_$r
         } else {
             set kind [lindex $kinds $c]
@@ -80,8 +81,7 @@ set ts1 [channel TS $ts0 {XN T3N T12N VCMI T12P T3P XP}]
 # Top plates: metal 4 along each column, out through the channel to its left
 # above the last unit, since the dummies' metal 4 fills the column itself
 for {set c 1} {$c <= 12} {incr c} {
-    set kind [lindex $kinds $c]
-    set net $kind
+    set net [lindex $kinds $c]
     set x [expr {$c * $px}]
     set r0 [expr {[lsearch $spares [list $c 1]] >= 0 ? 2 : 1}]
     rect m4 [expr {$x - 1.71}] [expr {$r0 * $py - 0.98}] [expr {$x + 0.25}] [expr {10 * $py + 0.98}]
