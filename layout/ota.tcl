@@ -110,9 +110,9 @@ set y [band PW [expr {$y - 1.5}] 0 1.2 $pbias VDDA]
 set y [band PL [expr {$y - 1.5}] 0 1.2 $plvt VDDA]
 set y [band PA [expr {$y - 2.0}] 0 0.3 [numbered [pairrow A]] TAIL 1]
 set y [band PB [expr {$y - 2.0}] 0 0.3 [numbered [pairrow B]] TAIL 1]
+set y [band NF [expr {$y - 1.5}] 0 1.2 $nfold VSS]
 set y [band BN [expr {$y - 2.0}] 0 1.2 $boostn ATN 1]
 set y [band BP [expr {$y - 2.0}] 0 1.2 $boostp ATP 1]
-set y [band NF [expr {$y - 1.5}] 0 1.2 $nfold VSS]
 set y [band NB [expr {$y - 1.5}] 0 1.2 $nbias VSS]
 
 # Compensation capacitors, GN and GP to VSS, top plates down on metal 4
