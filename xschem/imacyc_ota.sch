@@ -369,32 +369,3 @@ C {lab_pin.sym} 1980 3605 0 1 {name=l226 lab=PDB}
 C {lab_pin.sym} 2020 3575 0 0 {name=l227 lab=VCM}
 C {lab_pin.sym} 2020 3605 0 0 {name=l228 lab=VDDA}
 T {output preset} 1960 3685 0 0 0.15 0.15 {}
-T {estimated wire loads} -40 3865 0 0 0.3 0.3 {}
-C {capa.sym} 0 3965 0 0 {name=CWFN m=1 value=6f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 0 3935 0 0 {name=l300 lab=FN}
-C {lab_pin.sym} 0 3995 0 0 {name=l301 lab=VSS}
-T {estimated wire load} -40 4045 0 0 0.15 0.15 {}
-C {capa.sym} 400 3965 0 0 {name=CWFP m=1 value=6f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 400 3935 0 0 {name=l302 lab=FP}
-C {lab_pin.sym} 400 3995 0 0 {name=l303 lab=VSS}
-T {estimated wire load} 360 4045 0 0 0.15 0.15 {}
-C {capa.sym} 800 3965 0 0 {name=CWTAIL m=1 value=6f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 800 3935 0 0 {name=l304 lab=TAIL}
-C {lab_pin.sym} 800 3995 0 0 {name=l305 lab=VSS}
-T {estimated wire load} 760 4045 0 0 0.15 0.15 {}
-C {capa.sym} 1200 3965 0 0 {name=CWSN m=1 value=4f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 1200 3935 0 0 {name=l306 lab=SN}
-C {lab_pin.sym} 1200 3995 0 0 {name=l307 lab=VSS}
-T {estimated wire load} 1160 4045 0 0 0.15 0.15 {}
-C {capa.sym} 1600 3965 0 0 {name=CWSP m=1 value=4f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 1600 3935 0 0 {name=l308 lab=SP}
-C {lab_pin.sym} 1600 3995 0 0 {name=l309 lab=VSS}
-T {estimated wire load} 1560 4045 0 0 0.15 0.15 {}
-C {capa.sym} 2000 3965 0 0 {name=CWGN m=1 value=3f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 2000 3935 0 0 {name=l310 lab=GN}
-C {lab_pin.sym} 2000 3995 0 0 {name=l311 lab=VSS}
-T {estimated wire load} 1960 4045 0 0 0.15 0.15 {}
-C {capa.sym} 2400 3965 0 0 {name=CWGP m=1 value=3f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 2400 3935 0 0 {name=l312 lab=GP}
-C {lab_pin.sym} 2400 3995 0 0 {name=l313 lab=VSS}
-T {estimated wire load} 2360 4045 0 0 0.15 0.15 {}
