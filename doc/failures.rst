@@ -146,3 +146,22 @@ Comparator decided by the time step
    above -200 mV: the simulator stepped 0.5 ns across its regeneration. With xtrtol = 7 (or 10) the steps there stay
    near 0.25 ns and the same run decides correctly. The code benches and the wake, power and power-down decks run at
    reltol = 1e-3 and xtrtol = 7; the settle bench, which measures tenths of a millivolt, keeps reltol = 1e-4.
+
+Half the whole-converter time spent between edges
+   A 4-conversion run at tt (5 us) took 476 s of CPU with 0.5 ns steps, reltol = 1e-3 and xtrtol = 7: 17,186 time
+   points at 4.3 iterations each, and 77% of the time in loading the devices. Counting the time points by their place
+   in the clock showed 53% of them spread evenly between the edges, at the 0.5 ns bound, and the rest in the 4 ns
+   after each CLK edge, where the clock generator's gates switch one after another. Looser tolerances alone did not
+   help: abstol = 1e-10 and vntol = 1e-5 took 512 s, gear integration 675 s, and device bypass 392 s but moved the
+   flip-around output by 1.2 mV. With 2 ns steps and xtrtol = 10 the same run took 272 s, every code equal to a run at
+   reltol = 1e-4 and 0.5 ns steps (1072 s), and the residues referred to the input within 0.21 mV of it, against
+   1.46 mV for the old options. These are scratch runs on one 4-conversion deck at tt, with the machine shared, so
+   their CPU times carry some spread. ``levels`` at ss_cold with the new options calibrated to g = 1.9479 and put every
+   level within 1 LSB of the end-point line.
+
+Wake figure hidden by its own reference
+   The wake bench compared the first code after a release with the third code of the same wake, weighted with
+   design coefficients at one level, so a drift common to the three conversions cancelled. It now compares each
+   first code with the code of the same level in a run that never powered down, at four levels that include the
+   first decision's thresholds, with coefficients from that run's own calibration. At tt (``wake``) the codes agree
+   within 1 LSB and the first code comes 1.833 us after the release.
