@@ -159,21 +159,21 @@ set gaten {
     {MG16 nfet_01v8 2 0.15 1 T3XE VSS NA}
 }
 set gatep {
-    {MG1 pfet_01v8 2 0.15 1 G1 VDDA P1}
-    {MG2 pfet_01v8 2 0.15 1 NOE G1 T3V}
-    {MG5 pfet_01v8 2 0.15 1 T12XB VDDA T12X}
-    {MG7 pfet_01v8 8 0.15 2 G2 VDDA T12XB}
-    {MG8 pfet_01v8 8 0.15 2 T12XE G2 NOE}
-    {MG11 pfet_01v8 1 0.15 1 NA VDDA T3X}
-    {MG12 pfet_01v8 1 0.15 1 NA VDDA T12V}
-    {MG15 pfet_01v8 4 0.15 1 T3XE VDDA NA}
+    {MG1 pfet_01v8_hvt 3.2 0.15 1 G1 VDDA P1}
+    {MG2 pfet_01v8_hvt 3.2 0.15 1 NOE G1 T3V}
+    {MG5 pfet_01v8_hvt 3.2 0.15 1 T12XB VDDA T12X}
+    {MG7 pfet_01v8_hvt 12.8 0.15 2 G2 VDDA T12XB}
+    {MG8 pfet_01v8_hvt 12.8 0.15 2 T12XE G2 NOE}
+    {MG11 pfet_01v8_hvt 1.6 0.15 1 NA VDDA T3X}
+    {MG12 pfet_01v8_hvt 1.6 0.15 1 NA VDDA T12V}
+    {MG15 pfet_01v8_hvt 6.4 0.15 1 T3XE VDDA NA}
 }
 # The gating row is placed clear of the switch row, so that the gate drops
 # from both rows into the channel between them never share an x
 set xn [row bottom $t2 [expr {$xt1 + 3.0}] 1.0 $gaten]
 set xp0 [expr {$xn + 2.0}]
 set xp [row bottom $t2 $xp0 1.0 $gatep]
-set t2s [channel T2S [expr {$t2 + 4.6}] {VSS G1 NOE T12XB G2 T12XE NA G3 T3XE VDDA}]
+set t2s [channel T2S [expr {$t2 + 7.0}] {VSS G1 NOE T12XB G2 T12XE NA G3 T3XE VDDA}]
 foreach d [concat $gaten $gatep] {
     lassign $d name - - - - a b gate
     hook $name a T2S $a
@@ -188,7 +188,7 @@ tap n $xt [expr {$t2 - 1.35}] [expr {$xt + 0.5}] [expr {$t2 + 2.5}]
 via mcon [expr {$xt + 0.25}] [expr {$t2 + 2.2}]
 via via1 [expr {$xt + 0.25}] [expr {$t2 + 2.2}]
 drop [expr {$xt + 0.25}] [expr {$t2 + 2.2}] T2S VDDA
-rect nwell [expr {$xp0 - 0.6}] [expr {$t2 - 1.75}] [expr {$xt + 1.0}] [expr {$t2 + 4.4}]
+rect nwell [expr {$xp0 - 0.6}] [expr {$t2 - 1.75}] [expr {$xt + 1.0}] [expr {$t2 + 6.8}]
 
 set xl [expr {$xt + 2.5}]
 foreach net {NOE T12XB T12XE NA T3XE} {
