@@ -85,7 +85,7 @@ foreach t [concat $gates [lmap n $logicn p $logicp {list L $n $p}] $mirror] {
         hook $name b S1 $b
         hook $name g G $gate
         lassign [lindex $t 2] name a b gate
-        mos $name pfet_01v8 1 0.15 1 [expr {$x + 0.8}] $p1 top
+        mos $name pfet_01v8_hvt 1.6 0.15 1 [expr {$x + 0.8}] $p1 top
         hook $name a S2 $a
         hook $name b S2 $b
         hook $name g G $gate
