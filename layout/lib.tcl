@@ -223,14 +223,18 @@ proc devwidth {model w l nf side} {
 }
 
 # Devices side by side from x0, each {name model w l nf}; returns the right end
+# The centres of the gaps between them are left in ::gaps.
 proc row {side yedge x0 gap devices} {
     set x $x0
+    set ::gaps {}
     foreach d $devices {
         lassign $d name model w l nf
         set width [devwidth $model $w $l $nf $side]
         mos $name $model $w $l $nf [expr {$x + $width / 2.0}] $yedge $side
         set x [expr {$x + $width + $gap}]
+        lappend ::gaps [expr {$x - $gap / 2.0}]
     }
+    set ::gaps [lrange $::gaps 0 end-1]
     return [expr {$x - $gap}]
 }
 
@@ -387,6 +391,13 @@ proc band {name ytop x0 gap devices body {ring 0}} {
         via mcon [expr {$x0 - 1.0}] $y
         via via1 [expr {$x0 - 1.0}] $y
         drop [expr {$x0 - 1.0}] $y $chan $body
+    }
+    # Edge taps more than 30 um apart leave the middle of the longest
+    # fingers out of latch-up reach (LU.3), so every gap gets a tap too
+    if {$yt - $yb > 30.0} {
+        foreach xg $::gaps {
+            tap $kind [expr {$xg - 0.25}] [expr {$yb - 0.25}] [expr {$xg + 0.25}] [expr {$yt + 0.25}]
+        }
     }
     if {$ring} {
         tap $kind $xl [expr {$yb - 0.25}] [expr {$xl + 0.5}] [expr {$yt + 0.25}]

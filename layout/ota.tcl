@@ -5,34 +5,34 @@ start imacyc_ota
 # PMOS on VDDA: output sources and cascodes mirrored, each source in two
 # halves over two bands to keep the bands short, then the bias devices
 set pvdd {
-    {M9N_1 pfet_01v8 200 2 10 SN VDDA VBP}
+    {M9N_1 pfet_01v8 140 1.4 7 SN VDDA VBP}
     {M7N pfet_01v8 200 1 10 OUTN SN VCP}
     {M7P pfet_01v8 200 1 10 OUTP SP VCP}
-    {M9P_1 pfet_01v8 200 2 10 SP VDDA VBP}
+    {M9P_1 pfet_01v8 140 1.4 7 SP VDDA VBP}
 }
 set pbias {
-    {M9N_2 pfet_01v8 200 2 10 SN VDDA VBP}
-    {MB7 pfet_01v8 112 2 4 VBP VDDA VBP}
-    {MD1 pfet_01v8 1 0.15 1 PDB VDDA PD}
+    {M9N_2 pfet_01v8 140 1.4 7 SN VDDA VBP}
+    {MB7 pfet_01v8 117.6 1.4 4 VBP VDDA VBP}
+    {MD1 pfet_01v8_hvt 1.6 0.15 1 PDB VDDA PD}
     {MD5 pfet_01v8 1 0.15 1 IN1 VDDA PDB}
     {MD6 pfet_01v8 1 0.15 1 IN2 VDDA PDB}
     {MD7 pfet_01v8 1 0.15 1 VBP VDDA PDB}
     {MD8 pfet_01v8 1 0.15 1 VCP VDDA PDB}
-    {MB9 pfet_01v8 56 1 2 VCP YP VCP}
+    {MB9 pfet_01v8 140 1 5 VCP YP VCP}
     {MB10 pfet_01v8 4.4 1 2 YP VDDA VCP}
-    {M9P_2 pfet_01v8 200 2 10 SP VDDA VBP}
+    {M9P_2 pfet_01v8 140 1.4 7 SP VDDA VBP}
 }
-set plvt {
+set ptail {
     {MD10 pfet_01v8_lvt 1 0.35 1 OUTP VCM PDB}
     {MD12 pfet_01v8_lvt 1 0.35 1 OUTN VCM PDB}
     {MA7N pfet_01v8_lvt 10 2 1 ADN VDDA ADN}
     {MA8N pfet_01v8_lvt 10 2 1 GN VDDA ADN}
-    {MA0N pfet_01v8_lvt 20 1 2 ATN VDDA IN1}
-    {M0A pfet_01v8_lvt 60 1 6 TAIL VDDA IN1}
-    {MB4 pfet_01v8_lvt 10 1 1 IN1 VDDA IN1}
-    {MB5 pfet_01v8_lvt 10 1 1 IN2 VDDA IN2}
-    {M0B pfet_01v8_lvt 60 1 6 TAIL VDDA IN2}
-    {MA0P pfet_01v8_lvt 20 1 2 ATP VDDA IN1}
+    {MA0N pfet_01v8 20 1 2 ATN VDDA IN1}
+    {M0A pfet_01v8 60 1 6 TAIL VDDA IN1}
+    {MB4 pfet_01v8 10 1 1 IN1 VDDA IN1}
+    {MB5 pfet_01v8 10 1 1 IN2 VDDA IN2}
+    {M0B pfet_01v8 60 1 6 TAIL VDDA IN2}
+    {MA0P pfet_01v8 20 1 2 ATP VDDA IN1}
     {MA8P pfet_01v8_lvt 10 2 1 GP VDDA ADP}
     {MA7P pfet_01v8_lvt 10 2 1 ADP VDDA ADP}
 }
@@ -41,7 +41,7 @@ set plvt {
 # with a dummy at each end, tied to TAIL
 proc pairrow {first} {
     set fingers {{DUM pfet_01v8_lvt 10 0.5 1 TAIL TAIL TAIL}}
-    for {set k 0} {$k < 44} {incr k} {
+    for {set k 0} {$k < 48} {incr k} {
         if {($k % 2 == 0) == ($first eq "A")} {
             lappend fingers [list M1 pfet_01v8_lvt 10 0.5 1 FN TAIL INP]
         } else {
@@ -91,10 +91,10 @@ set nbias {
     {MDN nfet_01v8 1 0.15 1 GN VSS PD}
     {MA5N nfet_01v8 6 0.5 1 GN AF1N IP2}
     {MA6N nfet_01v8 6 0.5 1 ADN AF2N IP2}
-    {MB1 nfet_01v8 8 2 1 IP1 VSS IP1}
+    {MB1 nfet_01v8 16 2 2 IP1 VSS IP1}
     {MB2 nfet_01v8 8.6 1 1 IP2 YN IP2}
     {MB3 nfet_01v8 2.6 4 1 YN VSS IP2}
-    {MB6 nfet_01v8 16 2 2 VBP VSS IP1}
+    {MB6 nfet_01v8 24 2 3 VBP VSS IP1}
     {MB8 nfet_01v8 16 2 2 VCP VSS IP1}
     {MD2 nfet_01v8 0.5 0.15 1 PDB VSS PD}
     {MD3 nfet_01v8 1 0.15 1 IP1 VSS PD}
@@ -107,7 +107,7 @@ set nbias {
 set y 0
 set y [band PV $y 0 1.2 $pvdd VDDA]
 set y [band PW [expr {$y - 1.5}] 0 1.2 $pbias VDDA]
-set y [band PL [expr {$y - 1.5}] 0 1.2 $plvt VDDA]
+set y [band PL [expr {$y - 1.5}] 0 1.2 $ptail VDDA]
 set y [band PA [expr {$y - 2.0}] 0 0.3 [numbered [pairrow A]] TAIL 1]
 set y [band PB [expr {$y - 2.0}] 0 0.3 [numbered [pairrow B]] TAIL 1]
 set y [band NF [expr {$y - 1.5}] 0 1.2 $nfold VSS]
