@@ -358,6 +358,18 @@ proc apart {nets} {
     concat $first $middle $last
 }
 
+# Dummy with its gate tied to its own source and drain over the finger, so
+# that no line of its net runs the length of the gate channel
+proc shorted {name} {
+    global dev
+    lassign [lindex $dev($name,g) 0] xg yg
+    set xs [lmap p [concat $dev($name,a) $dev($name,b)] {lindex $p 0}]
+    set ysd [lindex $dev($name,a) 0 1]
+    path m2 0.3 $xg $yg $xg $ysd
+    rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.13}] [expr {$ysd - 0.16}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.13}] [expr {$ysd + 0.16}]
+}
+
 # Row of devices {name model w l nf a b gate} with gates up: a gate channel
 # above, the source/drain channel below, body taps along both edges and, for
 # PMOS, the well. Returns the band's bottom.
@@ -381,7 +393,11 @@ proc band {name ytop x0 gap devices body {ring 0}} {
         lassign $d dname - - - - a b gate
         hook $dname a ${name}S $a
         hook $dname b ${name}S $b
-        hook $dname g ${name}G $gate
+        if {$gate eq $a && $gate eq $b} {
+            shorted $dname
+        } else {
+            hook $dname g ${name}G $gate
+        }
     }
 
     set xl [expr {$x0 - 2.0}]
