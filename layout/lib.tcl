@@ -370,10 +370,12 @@ proc shorted {name} {
         [expr {[tcl::mathfunc::max {*}$xs] + 0.13}] [expr {$ysd + 0.16}]
 }
 
-# Row of devices {name model w l nf a b gate} with gates up: a gate channel
-# above, the source/drain channel below, body taps along both edges and, for
-# PMOS, the well. Returns the band's bottom.
-proc band {name ytop x0 gap devices body {ring 0}} {
+# Row of devices {name model w l nf a b gate}: gates up to a channel above
+# and sources and drains down to one below, or the other way round with
+# down set; body taps along both edges and, for PMOS, the well. A band with
+# gates up can share the gate channel of a band above it, named in gchan.
+# Returns the band's bottom.
+proc band {name ytop x0 gap devices body {ring 0} {down 0} {gchan ""}} {
     global track
     set pmos [string match p* [lindex $devices 0 1]]
     set kind [expr {$pmos ? "n" : "p"}]
@@ -381,14 +383,35 @@ proc band {name ytop x0 gap devices body {ring 0}} {
     set sdnets [apart [concat [lmap d $devices {lindex $d 5}] [lmap d $devices {lindex $d 6}] $body]]
     set wmax [tcl::mathfunc::max {*}[lmap d $devices {expr {double([lindex $d 2]) / [lindex $d 4]}}]]
 
-    set g0 [expr {$ytop - 0.8 * [llength $gnets]}]
-    channel ${name}G $g0 $gnets
-    set yt [expr {$g0 - 0.6}]
-    set yedge [expr {$yt - 1.0}]
-    set xend [row top $yedge $x0 $gap $devices]
-    set yb [expr {$yedge - $wmax - 0.9}]
-    set s0 [expr {$yb - 0.6 - 0.8 * [llength $sdnets]}]
-    channel ${name}S $s0 $sdnets
+    if {$down} {
+        set s0 [expr {$ytop - 0.8 * [llength $sdnets]}]
+        channel ${name}S $s0 $sdnets
+        set yt [expr {$s0 - 0.6}]
+        set yedge [expr {$yt - 0.9 - $wmax}]
+        set xend [row bottom $yedge $x0 $gap $devices]
+        set yb [expr {$yedge - 1.0}]
+        set g0 [expr {$yb - 0.6 - 0.8 * [llength $gnets]}]
+        set gchan ${name}G
+        channel $gchan $g0 $gnets
+        set bottom $g0
+        set taps [list $yt ${name}S $yb $gchan]
+    } else {
+        if {$gchan eq ""} {
+            set g0 [expr {$ytop - 0.8 * [llength $gnets]}]
+            set gchan ${name}G
+            channel $gchan $g0 $gnets
+            set yt [expr {$g0 - 0.6}]
+        } else {
+            set yt [expr {$ytop - 0.6}]
+        }
+        set yedge [expr {$yt - 1.0}]
+        set xend [row top $yedge $x0 $gap $devices]
+        set yb [expr {$yedge - $wmax - 0.9}]
+        set s0 [expr {$yb - 0.6 - 0.8 * [llength $sdnets]}]
+        channel ${name}S $s0 $sdnets
+        set bottom $s0
+        set taps [list $yt $gchan $yb ${name}S]
+    }
     foreach d $devices {
         lassign $d dname - - - - a b gate
         hook $dname a ${name}S $a
@@ -396,13 +419,13 @@ proc band {name ytop x0 gap devices body {ring 0}} {
         if {$gate eq $a && $gate eq $b} {
             shorted $dname
         } else {
-            hook $dname g ${name}G $gate
+            hook $dname g $gchan $gate
         }
     }
 
     set xl [expr {$x0 - 2.0}]
     set xr [expr {$xend + 1.0}]
-    foreach y [list $yt $yb] chan [list ${name}G ${name}S] {
+    foreach {y chan} $taps {
         tap $kind $xl [expr {$y - 0.25}] $xr [expr {$y + 0.25}]
         via mcon [expr {$x0 - 1.0}] $y
         via via1 [expr {$x0 - 1.0}] $y
@@ -422,7 +445,7 @@ proc band {name ytop x0 gap devices body {ring 0}} {
     if {$pmos} {
         rect nwell [expr {$xl - 0.6}] [expr {$yb - 0.7}] [expr {$xr + 0.6}] [expr {$yt + 0.7}]
     }
-    return $s0
+    return $bottom
 }
 
 # Metal 4 line joining a net's tracks in every channel that has one

@@ -38,7 +38,8 @@ set ptail {
 }
 
 # Input pair, one finger an instance: the rows run A B A B and B A B A,
-# with a dummy at each end, tied to TAIL
+# with a dummy at each end, tied to TAIL. The two rows face each other
+# across one gate channel, so INP and INN have one track each.
 proc pairrow {first} {
     set fingers {{DUM pfet_01v8_lvt 10 0.5 1 TAIL TAIL TAIL}}
     for {set k 0} {$k < 48} {incr k} {
@@ -108,8 +109,11 @@ set y 0
 set y [band PV $y 0 1.2 $pvdd VDDA]
 set y [band PW [expr {$y - 1.5}] 0 1.2 $pbias VDDA]
 set y [band PL [expr {$y - 1.5}] 0 1.2 $ptail VDDA]
-set y [band PA [expr {$y - 2.0}] 0 0.3 [numbered [pairrow A]] TAIL 1]
-set y [band PB [expr {$y - 2.0}] 0 0.3 [numbered [pairrow B]] TAIL 1]
+set y [band PA [expr {$y - 2.0}] 0 0.3 [numbered [pairrow A]] TAIL 1 1]
+# Row B sits half a finger to the right, so that the gate drops of the two
+# rows into their shared channel never meet
+set half [expr {([devwidth pfet_01v8_lvt 10 0.5 1 top] + 0.3) / 2.0}]
+set y [band PB $y $half 0.3 [numbered [pairrow B]] TAIL 1 0 PAG]
 set y [band NF [expr {$y - 1.5}] 0 1.2 $nfold VSS]
 set y [band BN [expr {$y - 2.0}] 0 1.2 $boostn ATN 1]
 set y [band BP [expr {$y - 2.0}] 0 1.2 $boostp ATP 1]
