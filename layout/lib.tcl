@@ -223,14 +223,18 @@ proc devwidth {model w l nf side} {
 }
 
 # Devices side by side from x0, each {name model w l nf}; returns the right end
+# The centres of the gaps between them are left in ::gaps.
 proc row {side yedge x0 gap devices} {
     set x $x0
+    set ::gaps {}
     foreach d $devices {
         lassign $d name model w l nf
         set width [devwidth $model $w $l $nf $side]
         mos $name $model $w $l $nf [expr {$x + $width / 2.0}] $yedge $side
         set x [expr {$x + $width + $gap}]
+        lappend ::gaps [expr {$x - $gap / 2.0}]
     }
+    set ::gaps [lrange $::gaps 0 end-1]
     return [expr {$x - $gap}]
 }
 
@@ -354,10 +358,24 @@ proc apart {nets} {
     concat $first $middle $last
 }
 
-# Row of devices {name model w l nf a b gate} with gates up: a gate channel
-# above, the source/drain channel below, body taps along both edges and, for
-# PMOS, the well. Returns the band's bottom.
-proc band {name ytop x0 gap devices body {ring 0}} {
+# Dummy with its gate tied to its own source and drain over the finger, so
+# that no line of its net runs the length of the gate channel
+proc shorted {name} {
+    global dev
+    lassign [lindex $dev($name,g) 0] xg yg
+    set xs [lmap p [concat $dev($name,a) $dev($name,b)] {lindex $p 0}]
+    set ysd [lindex $dev($name,a) 0 1]
+    path m2 0.3 $xg $yg $xg $ysd
+    rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.13}] [expr {$ysd - 0.16}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.13}] [expr {$ysd + 0.16}]
+}
+
+# Row of devices {name model w l nf a b gate}: gates up to a channel above
+# and sources and drains down to one below, or the other way round with
+# down set; body taps along both edges and, for PMOS, the well. A band with
+# gates up can share the gate channel of a band above it, named in gchan.
+# Returns the band's bottom.
+proc band {name ytop x0 gap devices body {ring 0} {down 0} {gchan ""}} {
     global track
     set pmos [string match p* [lindex $devices 0 1]]
     set kind [expr {$pmos ? "n" : "p"}]
@@ -365,28 +383,60 @@ proc band {name ytop x0 gap devices body {ring 0}} {
     set sdnets [apart [concat [lmap d $devices {lindex $d 5}] [lmap d $devices {lindex $d 6}] $body]]
     set wmax [tcl::mathfunc::max {*}[lmap d $devices {expr {double([lindex $d 2]) / [lindex $d 4]}}]]
 
-    set g0 [expr {$ytop - 0.8 * [llength $gnets]}]
-    channel ${name}G $g0 $gnets
-    set yt [expr {$g0 - 0.6}]
-    set yedge [expr {$yt - 1.0}]
-    set xend [row top $yedge $x0 $gap $devices]
-    set yb [expr {$yedge - $wmax - 0.9}]
-    set s0 [expr {$yb - 0.6 - 0.8 * [llength $sdnets]}]
-    channel ${name}S $s0 $sdnets
+    if {$down} {
+        set s0 [expr {$ytop - 0.8 * [llength $sdnets]}]
+        channel ${name}S $s0 $sdnets
+        set yt [expr {$s0 - 0.6}]
+        set yedge [expr {$yt - 0.9 - $wmax}]
+        set xend [row bottom $yedge $x0 $gap $devices]
+        set yb [expr {$yedge - 1.0}]
+        set g0 [expr {$yb - 0.6 - 0.8 * [llength $gnets]}]
+        set gchan ${name}G
+        channel $gchan $g0 $gnets
+        set bottom $g0
+        set taps [list $yt ${name}S $yb $gchan]
+    } else {
+        if {$gchan eq ""} {
+            set g0 [expr {$ytop - 0.8 * [llength $gnets]}]
+            set gchan ${name}G
+            channel $gchan $g0 $gnets
+            set yt [expr {$g0 - 0.6}]
+        } else {
+            set yt [expr {$ytop - 0.6}]
+        }
+        set yedge [expr {$yt - 1.0}]
+        set xend [row top $yedge $x0 $gap $devices]
+        set yb [expr {$yedge - $wmax - 0.9}]
+        set s0 [expr {$yb - 0.6 - 0.8 * [llength $sdnets]}]
+        channel ${name}S $s0 $sdnets
+        set bottom $s0
+        set taps [list $yt $gchan $yb ${name}S]
+    }
     foreach d $devices {
         lassign $d dname - - - - a b gate
         hook $dname a ${name}S $a
         hook $dname b ${name}S $b
-        hook $dname g ${name}G $gate
+        if {$gate eq $a && $gate eq $b} {
+            shorted $dname
+        } else {
+            hook $dname g $gchan $gate
+        }
     }
 
     set xl [expr {$x0 - 2.0}]
     set xr [expr {$xend + 1.0}]
-    foreach y [list $yt $yb] chan [list ${name}G ${name}S] {
+    foreach {y chan} $taps {
         tap $kind $xl [expr {$y - 0.25}] $xr [expr {$y + 0.25}]
         via mcon [expr {$x0 - 1.0}] $y
         via via1 [expr {$x0 - 1.0}] $y
         drop [expr {$x0 - 1.0}] $y $chan $body
+    }
+    # Edge taps more than 30 um apart leave the middle of the longest
+    # fingers out of latch-up reach (LU.3), so every gap gets a tap too
+    if {$yt - $yb > 30.0} {
+        foreach xg $::gaps {
+            tap $kind [expr {$xg - 0.25}] [expr {$yb - 0.25}] [expr {$xg + 0.25}] [expr {$yt + 0.25}]
+        }
     }
     if {$ring} {
         tap $kind $xl [expr {$yb - 0.25}] [expr {$xl + 0.5}] [expr {$yt + 0.25}]
@@ -395,7 +445,7 @@ proc band {name ytop x0 gap devices body {ring 0}} {
     if {$pmos} {
         rect nwell [expr {$xl - 0.6}] [expr {$yb - 0.7}] [expr {$xr + 0.6}] [expr {$yt + 0.7}]
     }
-    return $s0
+    return $bottom
 }
 
 # Metal 4 line joining a net's tracks in every channel that has one
