@@ -2,9 +2,6 @@
 
 import numpy
 
-# Below this a difference between samples is simulator noise, not settling.
-RESOLUTION = 2e-6
-
 
 class WaveError(ValueError):
     """A waveform that can't give the measurement."""
@@ -35,23 +32,41 @@ def crossings(time, values, level, rising=True):
     return time[starts] + (level - ahead) / (behind - ahead) * (time[starts + 1] - time[starts])
 
 
-def final_value(time, values, last, spacing):
-    """Value that a settling waveform tends to, from three samples spaced apart up to `last` (Aitken's rule).
-
-    A single-pole tail is geometric, so the remainder after the last sample is d2 * r / (1 - r) with r = d2 / d1.
-    Where the samples are not geometric (settled to simulator noise, or not yet in the tail) the last one is taken.
-    """
-    first, middle, end = (value_at(time, values, last - step * spacing) for step in (2, 1, 0))
-    early, late = middle - first, end - middle
-    if abs(early) < RESOLUTION or early * late <= 0 or abs(late) >= abs(early):
-        return end
-    ratio = late / early
-    return end + late * ratio / (1 - ratio)
+def window(time, values, start, end):
+    """Samples from `start` to `end`, with the values at both ends interpolated."""
+    time, values = _checked(time, values)
+    if not time[0] <= start <= end <= time[-1]:
+        raise WaveError(f"{start * 1e9:.2f} to {end * 1e9:.2f} ns lies outside the record")
+    inside = values[(time > start) & (time < end)]
+    return numpy.concatenate(([numpy.interp(start, time, values)], inside, [numpy.interp(end, time, values)]))
 
 
-def settling_error(time, values, at, last, spacing):
-    """Distance at `at` from the final value found from samples up to `last`."""
-    return abs(value_at(time, values, at) - final_value(time, values, last, spacing))
+def final_value(time, values, start, end, tolerance):
+    """Value at `end` of a stretch that must already be flat: it may move by at most `tolerance` over [start, end]."""
+    stretch = window(time, values, start, end)
+    if len(stretch) < 4:
+        raise WaveError(f"{len(stretch)} samples from {start * 1e9:.2f} to {end * 1e9:.2f} ns are too few to show a settled value")
+    spread = float(stretch.max() - stretch.min())
+    if spread > tolerance:
+        raise WaveError(f"not settled: the record moves by {spread * 1e3:.4f} mV from {start * 1e9:.2f} to {end * 1e9:.2f} ns")
+    return float(stretch[-1])
+
+
+def settling_error(time, values, start, end, final):
+    """Largest distance from `final` over [start, end]; a single reading where start equals end."""
+    if not numpy.isfinite(final):
+        raise WaveError("the final value is not a number")
+    return float(numpy.max(numpy.abs(window(time, values, start, end) - final)))
+
+
+def worst(errors):
+    """(name, value) of the largest of named errors."""
+    if not errors:
+        raise WaveError("no errors to choose from")
+    if not all(numpy.isfinite(value) for value in errors.values()):
+        raise WaveError("an error is not a number")
+    name = max(errors, key=errors.get)
+    return name, errors[name]
 
 
 def _intervals(time, flags, shortest):
