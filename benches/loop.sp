@@ -41,63 +41,13 @@ vp2 p2 0 {vdd*(1-s_p1)}
 vp2b p2b 0 {vdd*s_p1}
 vlatch latch 0 {vdd*s_latch}
 
-* Bias, OTA and CMFB
+* Bias, and the MDAC's leaves wired as imacyc_mdac wires them, with the probe at the OTA outputs
+* Before the MDAC is drawn, its parent routing has no capacitance of its own to add here.
 xbias vdda vss pd ip1 ip2 in1 in2 imacyc_bias
+xstage vdda vss b1p b2p b1n b2n xp xn vrefp vrefn vcm vcmi rst rstb t12v t12x t3v t3x b1o b1ob b2o b2ob
++ dup dupb dmid dmidb ddn ddnb p1 outp outn imacyc_stage
 xota vdda vss xn xp oap oan cmc vcm pd ip1 ip2 in1 in2 imacyc_ota
 xcmfb vdda vss outp outn cmc vcm ip1 vcmi pd p1 p1b p2 p2b imacyc_cmfb
-
-* Stage network, as in imacyc_mdac
-xc1p t12p b1p sky130_fd_pr__cap_mim_m3_1 W=2.35 L=2.35 MF=20 m=20
-xc2p t12p b2p sky130_fd_pr__cap_mim_m3_1 W=2.35 L=2.35 MF=19 m=19
-xc3p t3p outp sky130_fd_pr__cap_mim_m3_1 W=2.35 L=2.35 MF=20 m=20
-Xmt12vp t12p t12v vcmi vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad='int((2+1)/2)*8/2*0.29' as='int((2+2)/2)*8/2*0.29' pd='2*int((2+1)/2)*(8/2+0.29)' ps='2*int((2+2)/2)*(8/2+0.29)' nrd='0.29/8' nrs='0.29/8' sa=0 sb=0 sd=0
-Xmt12xp xp t12x t12p vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=2 ad='int((2+1)/2)*16/2*0.29' as='int((2+2)/2)*16/2*0.29' pd='2*int((2+1)/2)*(16/2+0.29)' ps='2*int((2+2)/2)*(16/2+0.29)' nrd='0.29/16' nrs='0.29/16' sa=0 sb=0 sd=0
-Xmt3vp t3p t3v vcmi vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad='int((2+1)/2)*8/2*0.29' as='int((2+2)/2)*8/2*0.29' pd='2*int((2+1)/2)*(8/2+0.29)' ps='2*int((2+2)/2)*(8/2+0.29)' nrd='0.29/8' nrs='0.29/8' sa=0 sb=0 sd=0
-Xmt3xp xp t3x t3p vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=2 ad='int((2+1)/2)*16/2*0.29' as='int((2+2)/2)*16/2*0.29' pd='2*int((2+1)/2)*(16/2+0.29)' ps='2*int((2+2)/2)*(16/2+0.29)' nrd='0.29/16' nrs='0.29/16' sa=0 sb=0 sd=0
-Xmrxp xp rst vcmi vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((1+1)/2)*4/1*0.29' as='int((1+2)/2)*4/1*0.29' pd='2*int((1+1)/2)*(4/1+0.29)' ps='2*int((1+2)/2)*(4/1+0.29)' nrd='0.29/4' nrs='0.29/4' sa=0 sb=0 sd=0
-Xmnb1op b1p b1o outp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad='int((2+1)/2)*10/2*0.29' as='int((2+2)/2)*10/2*0.29' pd='2*int((2+1)/2)*(10/2+0.29)' ps='2*int((2+2)/2)*(10/2+0.29)' nrd='0.29/10' nrs='0.29/10' sa=0 sb=0 sd=0
-Xmpb1op b1p b1ob outp vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=2 ad='int((2+1)/2)*20/2*0.29' as='int((2+2)/2)*20/2*0.29' pd='2*int((2+1)/2)*(20/2+0.29)' ps='2*int((2+2)/2)*(20/2+0.29)' nrd='0.29/20' nrs='0.29/20' sa=0 sb=0 sd=0
-Xmnb2op b2p b2o outp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad='int((2+1)/2)*10/2*0.29' as='int((2+2)/2)*10/2*0.29' pd='2*int((2+1)/2)*(10/2+0.29)' ps='2*int((2+2)/2)*(10/2+0.29)' nrd='0.29/10' nrs='0.29/10' sa=0 sb=0 sd=0
-Xmpb2op b2p b2ob outp vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=2 ad='int((2+1)/2)*20/2*0.29' as='int((2+2)/2)*20/2*0.29' pd='2*int((2+1)/2)*(20/2+0.29)' ps='2*int((2+2)/2)*(20/2+0.29)' nrd='0.29/20' nrs='0.29/20' sa=0 sb=0 sd=0
-Xmndupp b2p dup vrefp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad='int((2+1)/2)*10/2*0.29' as='int((2+2)/2)*10/2*0.29' pd='2*int((2+1)/2)*(10/2+0.29)' ps='2*int((2+2)/2)*(10/2+0.29)' nrd='0.29/10' nrs='0.29/10' sa=0 sb=0 sd=0
-Xmpdupp b2p dupb vrefp vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=2 ad='int((2+1)/2)*20/2*0.29' as='int((2+2)/2)*20/2*0.29' pd='2*int((2+1)/2)*(20/2+0.29)' ps='2*int((2+2)/2)*(20/2+0.29)' nrd='0.29/20' nrs='0.29/20' sa=0 sb=0 sd=0
-Xmnddnp b2p ddn vrefn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad='int((2+1)/2)*10/2*0.29' as='int((2+2)/2)*10/2*0.29' pd='2*int((2+1)/2)*(10/2+0.29)' ps='2*int((2+2)/2)*(10/2+0.29)' nrd='0.29/10' nrs='0.29/10' sa=0 sb=0 sd=0
-Xmpddnp b2p ddnb vrefn vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=2 ad='int((2+1)/2)*20/2*0.29' as='int((2+2)/2)*20/2*0.29' pd='2*int((2+1)/2)*(20/2+0.29)' ps='2*int((2+2)/2)*(20/2+0.29)' nrd='0.29/20' nrs='0.29/20' sa=0 sb=0 sd=0
-Xmndmidp b2p dmid vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad='int((2+1)/2)*10/2*0.29' as='int((2+2)/2)*10/2*0.29' pd='2*int((2+1)/2)*(10/2+0.29)' ps='2*int((2+2)/2)*(10/2+0.29)' nrd='0.29/10' nrs='0.29/10' sa=0 sb=0 sd=0
-Xmpdmidp b2p dmidb vcm vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=2 ad='int((2+1)/2)*20/2*0.29' as='int((2+2)/2)*20/2*0.29' pd='2*int((2+1)/2)*(20/2+0.29)' ps='2*int((2+2)/2)*(20/2+0.29)' nrd='0.29/20' nrs='0.29/20' sa=0 sb=0 sd=0
-xc1n t12n b1n sky130_fd_pr__cap_mim_m3_1 W=2.35 L=2.35 MF=20 m=20
-xc2n t12n b2n sky130_fd_pr__cap_mim_m3_1 W=2.35 L=2.35 MF=19 m=19
-xc3n t3n outn sky130_fd_pr__cap_mim_m3_1 W=2.35 L=2.35 MF=20 m=20
-Xmt12vn t12n t12v vcmi vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad='int((2+1)/2)*8/2*0.29' as='int((2+2)/2)*8/2*0.29' pd='2*int((2+1)/2)*(8/2+0.29)' ps='2*int((2+2)/2)*(8/2+0.29)' nrd='0.29/8' nrs='0.29/8' sa=0 sb=0 sd=0
-Xmt12xn xn t12x t12n vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=2 ad='int((2+1)/2)*16/2*0.29' as='int((2+2)/2)*16/2*0.29' pd='2*int((2+1)/2)*(16/2+0.29)' ps='2*int((2+2)/2)*(16/2+0.29)' nrd='0.29/16' nrs='0.29/16' sa=0 sb=0 sd=0
-Xmt3vn t3n t3v vcmi vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad='int((2+1)/2)*8/2*0.29' as='int((2+2)/2)*8/2*0.29' pd='2*int((2+1)/2)*(8/2+0.29)' ps='2*int((2+2)/2)*(8/2+0.29)' nrd='0.29/8' nrs='0.29/8' sa=0 sb=0 sd=0
-Xmt3xn xn t3x t3n vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=2 ad='int((2+1)/2)*16/2*0.29' as='int((2+2)/2)*16/2*0.29' pd='2*int((2+1)/2)*(16/2+0.29)' ps='2*int((2+2)/2)*(16/2+0.29)' nrd='0.29/16' nrs='0.29/16' sa=0 sb=0 sd=0
-Xmrxn xn rst vcmi vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((1+1)/2)*4/1*0.29' as='int((1+2)/2)*4/1*0.29' pd='2*int((1+1)/2)*(4/1+0.29)' ps='2*int((1+2)/2)*(4/1+0.29)' nrd='0.29/4' nrs='0.29/4' sa=0 sb=0 sd=0
-Xmnb1on b1n b1o outn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad='int((2+1)/2)*10/2*0.29' as='int((2+2)/2)*10/2*0.29' pd='2*int((2+1)/2)*(10/2+0.29)' ps='2*int((2+2)/2)*(10/2+0.29)' nrd='0.29/10' nrs='0.29/10' sa=0 sb=0 sd=0
-Xmpb1on b1n b1ob outn vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=2 ad='int((2+1)/2)*20/2*0.29' as='int((2+2)/2)*20/2*0.29' pd='2*int((2+1)/2)*(20/2+0.29)' ps='2*int((2+2)/2)*(20/2+0.29)' nrd='0.29/20' nrs='0.29/20' sa=0 sb=0 sd=0
-Xmnb2on b2n b2o outn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad='int((2+1)/2)*10/2*0.29' as='int((2+2)/2)*10/2*0.29' pd='2*int((2+1)/2)*(10/2+0.29)' ps='2*int((2+2)/2)*(10/2+0.29)' nrd='0.29/10' nrs='0.29/10' sa=0 sb=0 sd=0
-Xmpb2on b2n b2ob outn vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=2 ad='int((2+1)/2)*20/2*0.29' as='int((2+2)/2)*20/2*0.29' pd='2*int((2+1)/2)*(20/2+0.29)' ps='2*int((2+2)/2)*(20/2+0.29)' nrd='0.29/20' nrs='0.29/20' sa=0 sb=0 sd=0
-Xmndupn b2n dup vrefn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad='int((2+1)/2)*10/2*0.29' as='int((2+2)/2)*10/2*0.29' pd='2*int((2+1)/2)*(10/2+0.29)' ps='2*int((2+2)/2)*(10/2+0.29)' nrd='0.29/10' nrs='0.29/10' sa=0 sb=0 sd=0
-Xmpdupn b2n dupb vrefn vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=2 ad='int((2+1)/2)*20/2*0.29' as='int((2+2)/2)*20/2*0.29' pd='2*int((2+1)/2)*(20/2+0.29)' ps='2*int((2+2)/2)*(20/2+0.29)' nrd='0.29/20' nrs='0.29/20' sa=0 sb=0 sd=0
-Xmnddnn b2n ddn vrefp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad='int((2+1)/2)*10/2*0.29' as='int((2+2)/2)*10/2*0.29' pd='2*int((2+1)/2)*(10/2+0.29)' ps='2*int((2+2)/2)*(10/2+0.29)' nrd='0.29/10' nrs='0.29/10' sa=0 sb=0 sd=0
-Xmpddnn b2n ddnb vrefp vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=2 ad='int((2+1)/2)*20/2*0.29' as='int((2+2)/2)*20/2*0.29' pd='2*int((2+1)/2)*(20/2+0.29)' ps='2*int((2+2)/2)*(20/2+0.29)' nrd='0.29/20' nrs='0.29/20' sa=0 sb=0 sd=0
-Xmndmidn b2n dmid vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad='int((2+1)/2)*10/2*0.29' as='int((2+2)/2)*10/2*0.29' pd='2*int((2+1)/2)*(10/2+0.29)' ps='2*int((2+2)/2)*(10/2+0.29)' nrd='0.29/10' nrs='0.29/10' sa=0 sb=0 sd=0
-Xmpdmidn b2n dmidb vcm vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=2 ad='int((2+1)/2)*20/2*0.29' as='int((2+2)/2)*20/2*0.29' pd='2*int((2+1)/2)*(20/2+0.29)' ps='2*int((2+2)/2)*(20/2+0.29)' nrd='0.29/20' nrs='0.29/20' sa=0 sb=0 sd=0
-Xmnrst outp rst outn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad='int((2+1)/2)*10/2*0.29' as='int((2+2)/2)*10/2*0.29' pd='2*int((2+1)/2)*(10/2+0.29)' ps='2*int((2+2)/2)*(10/2+0.29)' nrd='0.29/10' nrs='0.29/10' sa=0 sb=0 sd=0
-Xmprst outp rstb outn vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=2 ad='int((2+1)/2)*20/2*0.29' as='int((2+2)/2)*20/2*0.29' pd='2*int((2+1)/2)*(20/2+0.29)' ps='2*int((2+2)/2)*(20/2+0.29)' nrd='0.29/20' nrs='0.29/20' sa=0 sb=0 sd=0
-cwxp xp vss 4f
-cwxn xn vss 4f
-cwt12p t12p vss 4f
-cwt12n t12n vss 4f
-cwt3p t3p vss 3f
-cwt3n t3n vss 3f
-cwb1p b1p vss 5f
-cwb1n b1n vss 5f
-cwb2p b2p vss 5f
-cwb2n b2n vss 5f
-cwoutp outp vss 20f
-cwoutn outn vss 20f
-cwcmc cmc vss 5f
 
 * Comparators, taps and the sampler's open switches as loads
 xtaps vdda vss vrefp vrefn tp tn pd imacyc_ladder
