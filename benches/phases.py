@@ -174,16 +174,19 @@ def boundary_gap(time, drives, edge, reach, leaving=None):
     return ons[first] - offs[last], last, first
 
 
-def overlaps(time, drives, nets, middles):
-    """Pairs of switches on one net, never on together in the middle of a phase, that still conduct together."""
+def overlaps(time, drives, nets, middles, start=None, stop=None):
+    """Pairs of switches on one net, never on together in the middle of a phase, that conduct together from start to stop."""
     state = {name: [waves.value_at(time, values, at) > 0 for at in middles] for name, values in drives.items()}
+    inside = (numpy.asarray(time) >= (start if start is not None else -numpy.inf)) & (numpy.asarray(time) <= (stop if stop is not None else numpy.inf))
+    if inside.sum() < 2:
+        raise PhaseError("the overlap window holds no samples")
     found = []
     names = sorted(drives)
     for index, first in enumerate(names):
         for second in names[index + 1:]:
             if not nets[first] & nets[second] or any(a and b for a, b in zip(state[first], state[second])):
                 continue
-            count = waves.overlaps(time, drives[first], drives[second], 0.0, SHORTEST)
+            count = waves.overlaps(numpy.asarray(time)[inside], drives[first][inside], drives[second][inside], 0.0, SHORTEST)
             found += [(first, second)] * count
     return found
 
@@ -236,8 +239,9 @@ def judge(record, found, values):
     if not smallest or not largest:
         raise PhaseError("no phase boundary has switches turning both on and off")
 
+    # The lines settle from the operating point before the first clock, so only the conversion counts.
     middles = [first + (step + 0.5) * period / 2 for step in range(2 * converter.CLOCKS)]
-    pairs = overlaps(time, drives, nets, middles)
+    pairs = overlaps(time, drives, nets, middles, first - period / 4, first + (converter.CLOCKS + 0.25) * period)
     for pair in pairs:
         print(f"overlap: {pair[0]} and {pair[1]}")
 

@@ -310,7 +310,8 @@ def main():
         if slot.kind == "hold" and slots[index - 1].phase == 2 and slots[index - 1].kind in ("flip", "amplify"):
             made = waves.value_at(time, residue, read_time(slots[index - 1], edges[index - 1]))
             held = waves.value_at(time, residue, read_time(slot, edges[index]))
-            shift[f"hold {index} after d={slots[index - 1].decision:+d}"] = abs(held - made)
+            made_by = slots[index - 1]
+            shift[f"hold {index} after {made_by.kind}" + ("" if made_by.decision is None else f" d={made_by.decision:+d}")] = abs(held - made)
     for name, value in shift.items():
         print(f"{name}: shift {value * 1e3:.4f} mV")
 

@@ -57,8 +57,11 @@ class Turning(unittest.TestCase):
         middles = [20 * NS, 60 * NS]
         # dup and b2o share B2P; b1o and b2o share OUTP but are meant to be on together in the second phase
         self.assertEqual(phases.overlaps(self.time, drives, nets, middles), [("b2o", "dup")])
+        self.assertEqual(phases.overlaps(self.time, drives, nets, middles, 45 * NS, 90 * NS), [])
         drives["b2o"] = self.pulse(41, 80)
         self.assertEqual(phases.overlaps(self.time, drives, nets, middles), [])
+        with self.assertRaises(phases.PhaseError):
+            phases.overlaps(self.time, drives, nets, middles, 120 * NS, 130 * NS)
 
     def test_transmission_gate(self):
         # The PMOS half passing a low level never conducts; the gate follows its NMOS half.
