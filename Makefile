@@ -8,9 +8,9 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RTL := rtl/imacyc_ctrl.sv
 COSIM := sim/imacyc_ctrl_cosim.sv
 
-.PHONY: all netlist rtl sim test unit rtl-test signoff clean
+.PHONY: all netlist rtl layout sim test unit rtl-test signoff clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 # Schematics to SPICE
 # Every netlist is remade, because a parent depends on its children's symbols.
@@ -47,6 +47,7 @@ rtl-test: | build/rtl
 	vvp -n build/rtl/ctrl_tb.vvp
 
 signoff: all
+	$(SIGNOFF) run signoff/mdac.toml -j $(JOBS)
 	$(SIGNOFF) run signoff/imacyc.toml -j $(JOBS)
 	@echo "signoff/pending:"; cat signoff/pending
 
@@ -59,7 +60,6 @@ clean:
 LAYOUT_CELLS := imacyc_stage imacyc_cmfb imacyc_ota imacyc_mdac
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout
 layout: $(patsubst %,build/layout/%.gds,$(LAYOUT_CELLS))
 
 build/layout/imacyc_%.gds: layout/%.tcl layout/lib.tcl | build/layout

@@ -13,7 +13,7 @@ import numpy
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 ASSEMBLY = ROOT / "spice" / "imacyc.spice"
 FIXTURE = ROOT / "benches" / "fixture.spice"
-LEAVES = ("imacyc_ota", "imacyc_cmfb", "imacyc_bias", "imacyc_comp", "imacyc_ladder", "imacyc_clkgen", "imacyc_sampler", "imacyc_stage")
+LEAVES = ("imacyc_ota", "imacyc_cmfb", "imacyc_bias", "imacyc_comp", "imacyc_ladder", "imacyc_clkgen", "imacyc_sampler", "imacyc_stage", "imacyc_mdac")
 
 # Schedule seen from the bench. RST_N is released just after rising edge 1; the controller clears its
 # synchroniser in two edges and waits eight, so conversion j takes clock 0 at edge 11 + 12 j, samples at the end

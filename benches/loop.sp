@@ -42,12 +42,19 @@ vp2b p2b 0 {vdd*s_p1}
 vlatch latch 0 {vdd*s_latch}
 
 * Bias, and the MDAC's leaves wired as imacyc_mdac wires them, with the probe at the OTA outputs
-* Before the MDAC is drawn, its parent routing has no capacitance of its own to add here.
 xbias vdda vss pd ip1 ip2 in1 in2 imacyc_bias
 xstage vdda vss b1p b2p b1n b2n xp xn vrefp vrefn vcm vcmi rst rstb t12v t12x t3v t3x b1o b1ob b2o b2ob
 + dup dupb dmid dmidb ddn ddnb p1 outp outn imacyc_stage
 xota vdda vss xn xp oap oan cmc vcm pd ip1 ip2 in1 in2 imacyc_ota
 xcmfb vdda vss outp outn cmc vcm ip1 vcmi pd p1 p1b p2 p2b imacyc_cmfb
+
+* Parent routing of the drawn MDAC, which the leaves' own extractions lack: the wiring capacitance of each net in
+* the MDAC's flat extraction less that in the leaves' (signoff extract on the drawing of commit 3d111ff).
+cwxp xp vss 1.8f
+cwxn xn vss 2.5f
+cwoutp outp vss 13.4f
+cwoutn outn vss 18.7f
+cwcmc cmc vss 34.3f
 
 * Comparators, taps and the sampler's open switches as loads
 xtaps vdda vss vrefp vrefn tp tn pd imacyc_ladder

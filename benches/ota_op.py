@@ -8,8 +8,11 @@ import subprocess
 
 from benches import converter, waves
 
-# Power-down switches are off, and MB3 and MB10 are the triode halves of the self-cascode bias stacks.
-SKIPPED = re.compile(r"(?i)^xmd|^xmb3$|^xmb10$")
+# Devices left out by their nets, which hold in the schematic and in the extraction alike: power-down switches and
+# presets (gate on PD or PDB), dummies (drain and source on one net), and the triode halves of the self-cascode bias
+# stacks, between YN and VSS and between YP and VDDA.
+POWER_DOWN = {"pd", "pdb"}
+TRIODE = ({"yn", "vss"}, {"yp", "vdda"})
 
 # Differential output levels: VCM, and each output at 0.4 V and 1.2 V
 LEVELS = {"centre": 0.0, "high": 0.8, "low": -0.8}
@@ -56,8 +59,16 @@ def devices(netlist):
     body = re.search(r"(?ims)^\.subckt\s+imacyc_ota\s.*?^\.ends", netlist)
     if not body:
         raise OperatingPointError("the netlist has no imacyc_ota")
-    found = re.findall(r"(?im)^(x\S+)\s+(?:\S+\s+){4}(sky130_fd_pr__[np]fet\w*)", body[0])
-    return [(name.lower(), model.lower()) for name, model in found if not SKIPPED.match(name)]
+    found = re.findall(r"(?im)^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sky130_fd_pr__[np]fet\w*)", body[0])
+    chosen = []
+    for name, drain, gate, source, model in found:
+        ends = {drain.lower(), source.lower()}
+        if gate.lower() in POWER_DOWN or len(ends) == 1 or ends in TRIODE:
+            continue
+        chosen.append((name.lower(), model.lower()))
+    if not chosen:
+        raise OperatingPointError("imacyc_ota has no device to judge")
+    return chosen
 
 
 def control(chosen, vcm, vcmi):

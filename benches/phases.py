@@ -11,7 +11,9 @@ import numpy
 from benches import converter, waves
 
 LEVEL = 0.5219              # keeps the residue near the thresholds, so the decisions toggle
-CELLS = ("imacyc_stage", "imacyc_sampler")
+# The MDAC is listed too, because a drawn MDAC comes as one flat extraction with its stage inside, where the stage's
+# own nets are named with the instance in front (xstage_t12xe).
+CELLS = ("imacyc_stage", "imacyc_sampler", "imacyc_mdac")
 SWITCH_LINES = {"t12v", "t12xe", "t3v", "t3xe", "rst", "rstb", "b1o", "b1ob", "b2o", "b2ob", "dup", "dupb", "dmid",
                 "dmidb", "ddn", "ddnb", "s", "sb", "cals", "calsb"}
 EARLY_LINES = {"t12v", "t3v", "t12xe", "t3xe"}
@@ -109,7 +111,7 @@ def switches(text, top_nodes, top="imacyc"):
             elif inside and re.match(r"sky130_fd_pr__[np]fet", model) and len(nodes) == 4:
                 drain, gate, source, _ = nodes
                 channel = {net(drain), net(source)}
-                if gate in SWITCH_LINES and not channel & SUPPLIES and not {drain, source} & logic:
+                if local_name(gate) in SWITCH_LINES and not channel & SUPPLIES and not {drain, source} & logic:
                     found.append(Switch(f"{path}.{words[0]}", model, net(drain), net(gate), net(source)))
 
     if top not in definitions:
@@ -118,6 +120,11 @@ def switches(text, top_nodes, top="imacyc"):
     if not found:
         raise PhaseError("no switches found in the stage or the sampler")
     return found
+
+
+def local_name(node):
+    """A net's name inside its leaf, with the instance names of a flat extraction taken off."""
+    return re.sub(r"^(x[a-z0-9]+_)+", "", node)
 
 
 def overdrive(gate_source, drain_source, threshold):

@@ -128,9 +128,42 @@ xmdac VDDA VSS B2P OUTP VREFP DUP DUPB P1 T3V imacyc_mdac
 
     def test_missing(self):
         with self.assertRaises(phases.PhaseError):
-            phases.switches(self.text.replace("imacyc_stage", "imacyc_other"), ["vdda", "0"] + ["n"] * 7)
+            phases.switches(self.text.replace("imacyc_stage", "imacyc_other").replace("imacyc_mdac", "imacyc_shell"),
+                            ["vdda", "0"] + ["n"] * 7)
         with self.assertRaises(phases.PhaseError):
             phases.switches(self.text, ["vdda", "0"], top="imacyc_top")
+
+
+class Finding(unittest.TestCase):
+    # a drawn MDAC as one flat extraction: a summing-node switch on the stage's early line, and the early gating's
+    # NOR stack, whose PMOS sits between two internal nets and must not count as a switch
+    FLAT = """.subckt imacyc vdda vss t12v
+xmdac vdda vss t12v imacyc_mdac
+.ends
+.subckt imacyc_mdac VDDA VSS T12V
+X0 xp xstage_t12xe xstage_t12p VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15
+X1 xstage_noe T12V xstage_g1 VDDA sky130_fd_pr__pfet_01v8_hvt w=3.2 l=0.15
+X2 xstage_g1 P1 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=3.2 l=0.15
+X3 xstage_noe P1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+X4 xstage_t12xe xstage_noe VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+X5 xstage_t12p T12V VCMI VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
+.ends
+"""
+
+    def test_flat_mdac(self):
+        found = phases.switches(self.FLAT, ["vdda", "0", "t12v"])
+        self.assertEqual(sorted(switch.name for switch in found), ["xmdac.x0", "xmdac.x5"])
+        self.assertEqual({switch.gate for switch in found}, {"xdut.xmdac.xstage_t12xe", "t12v"})
+
+    def test_local_name(self):
+        self.assertEqual(phases.local_name("xstage_t12xe"), "t12xe")
+        self.assertEqual(phases.local_name("t12xe"), "t12xe")
+        self.assertEqual(phases.local_name("b1ob"), "b1ob")
+
+    def test_no_switch(self):
+        with self.assertRaises(phases.PhaseError):
+            phases.switches(self.FLAT.replace("xstage_t12xe xstage_t12p", "xstage_other xstage_t12p")
+                            .replace("X5 xstage_t12p T12V", "X5 xstage_t12p OTHER"), ["vdda", "0", "t12v"])
 
 
 if __name__ == "__main__":
