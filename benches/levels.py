@@ -45,7 +45,11 @@ def differential(record, positive, negative, time):
 def phase_violations(record, values, conversions):
     """Lines in the wrong state in the middle of a phase, and conflicting switches closed together."""
     time, half, period = record.waves["time"], values["vdd"] / 2, 1 / values["fclk"]
-    count = sum(waves.overlaps(time, record.waves[first], record.waves[second], half) for first, second in CONFLICTS)
+    # Overlaps count from the first clock 0 on: before it the lines leave their operating point, where the clock
+    # generator sits with CLK gated and the phases between levels.
+    start = numpy.searchsorted(time, clock_edge(values, 0, 0))
+    count = sum(waves.overlaps(time[start:], record.waves[first][start:], record.waves[second][start:], half)
+                for first, second in CONFLICTS)
     for conversion, settings in enumerate(conversions):
         for clock in range(converter.CLOCKS):
             for phase, middle in ((1, 0.25), (2, 0.75)):
