@@ -1,10 +1,11 @@
-imacyc comparator thresholds by a slow ramp with the threshold taps
+imacyc comparator thresholds by a slow ramp up and back down, with the threshold taps
 
 .param period={1/fclk}
 .param start=500n
-.param steps=160
+.param steps=80
 .param span=80m
-.param stop={start + steps*period}
+.param turn={start + steps*period}
+.param stop={start + 2*steps*period}
 
 * supplies and references
 vsupply vdda 0 {vdd}
@@ -24,11 +25,11 @@ vclock clocksource 0 pulse(0 {vdd} {start - 1n} 1n 1n {period/2 - 1n} {period})
 rclock clocksource clockin 50
 xdriver clockin 0 0 vdda vdda latch sky130_fd_sc_hd__buf_2
 
-* inputs ramp 1 mV per decision, each through 1 kOhm and 0.3 pF
-vplusp plusp 0 pwl(0 {vcm + (0.2 - span)/2} {start} {vcm + (0.2 - span)/2} {stop} {vcm + (0.2 - span)/2 + steps*0.5m})
-vplusn plusn 0 pwl(0 {vcm - (0.2 - span)/2} {start} {vcm - (0.2 - span)/2} {stop} {vcm - (0.2 - span)/2 - steps*0.5m})
-vminusp minusp 0 pwl(0 {vcm + (-0.2 - span)/2} {start} {vcm + (-0.2 - span)/2} {stop} {vcm + (-0.2 - span)/2 + steps*0.5m})
-vminusn minusn 0 pwl(0 {vcm - (-0.2 - span)/2} {start} {vcm - (-0.2 - span)/2} {stop} {vcm - (-0.2 - span)/2 - steps*0.5m})
+* inputs ramp 2 mV per decision across the threshold and back, each through 1 kOhm and 0.3 pF
+vplusp plusp 0 pwl(0 {vcm + (0.2 - span)/2} {start} {vcm + (0.2 - span)/2} {turn} {vcm + (0.2 + span)/2} {stop} {vcm + (0.2 - span)/2})
+vplusn plusn 0 pwl(0 {vcm - (0.2 - span)/2} {start} {vcm - (0.2 - span)/2} {turn} {vcm - (0.2 + span)/2} {stop} {vcm - (0.2 - span)/2})
+vminusp minusp 0 pwl(0 {vcm + (-0.2 - span)/2} {start} {vcm + (-0.2 - span)/2} {turn} {vcm + (-0.2 + span)/2} {stop} {vcm + (-0.2 - span)/2})
+vminusn minusn 0 pwl(0 {vcm - (-0.2 - span)/2} {start} {vcm - (-0.2 - span)/2} {turn} {vcm - (-0.2 + span)/2} {stop} {vcm - (-0.2 - span)/2})
 r1 plusp inpp 1k
 r2 plusn innp 1k
 r3 minusp inpm 1k
@@ -50,8 +51,10 @@ xloadqnb qnb 0 0 vddd vddd qnbout sky130_fd_sc_hd__buf_1
 .tran 0.1n {stop + 100n} 0 0.5n
 .csparam period={period}
 .csparam start={start}
+.csparam turn={turn}
 .csparam half={vdd/2}
 .csparam halflogic={vddd/2}
+.csparam stop_time={stop + 50n}
 
 .control
 set num_threads=1
@@ -90,14 +93,46 @@ meas tran tap_minus_edge find v(tn) at=$&minus_now
 meas tran tap_plus_max max v(tp) from=$&first_edge to=$&plus_rise
 meas tran tap_plus_min min v(tp) from=$&first_edge to=$&plus_rise
 
-* threshold halfway between the last low and the first high decision
+* on the way back down, the first high-to-low decision after the turn
+meas tran plus_fall when v(qpout)=$&halflogic fall=1 td=$&turn
+meas tran minus_fall when v(qnout)=$&halflogic fall=1 td=$&turn
+let plus_down_edge = first_edge + floor((plus_fall - first_edge) / period) * period
+let minus_down_edge = first_edge + floor((minus_fall - first_edge) / period) * period
+let plus_down_now = plus_down_edge - 1n
+let plus_down_before = plus_down_edge - period - 1n
+let minus_down_now = minus_down_edge - 1n
+let minus_down_before = minus_down_edge - period - 1n
+meas tran plus_down_low find plus_input at=$&plus_down_now
+meas tran plus_down_high find plus_input at=$&plus_down_before
+meas tran minus_down_low find minus_input at=$&minus_down_now
+meas tran minus_down_high find minus_input at=$&minus_down_before
+
+* thresholds halfway between the inputs of the two decisions on either side, each way
 let threshold_plus_mv = 500 * (plus_high + plus_low)
 let threshold_minus_mv = 500 * (minus_high + minus_low)
-let error_plus = abs(threshold_plus_mv - 200)
-let error_minus = abs(threshold_minus_mv + 200)
-let threshold_error_mv = error_plus
-if error_minus gt error_plus
-  let threshold_error_mv = error_minus
+let threshold_plus_down_mv = 500 * (plus_down_high + plus_down_low)
+let threshold_minus_down_mv = 500 * (minus_down_high + minus_down_low)
+let threshold_error_mv = abs(threshold_plus_mv - 200)
+foreach error abs(threshold_minus_mv+200) abs(threshold_plus_down_mv-200) abs(threshold_minus_down_mv+200)
+  if $error gt threshold_error_mv
+    let threshold_error_mv = $error
+  end
+end
+let hysteresis_mv = abs(threshold_plus_mv - threshold_plus_down_mv)
+if abs(threshold_minus_mv - threshold_minus_down_mv) gt hysteresis_mv
+  let hysteresis_mv = abs(threshold_minus_mv - threshold_minus_down_mv)
+end
+
+* each comparator must be back low at the end of the ramp, so its down threshold was in range
+meas tran plus_late find v(qpout) at=$&stop_time
+meas tran minus_late find v(qnout) at=$&stop_time
+if plus_late gt halflogic
+  echo "plus comparator still high at the end of its ramp"
+  let threshold_error_mv = 1000
+end
+if minus_late gt halflogic
+  echo "minus comparator still high at the end of its ramp"
+  let threshold_error_mv = 1000
 end
 
 * a comparator already high at the start of its ramp has no threshold in range
@@ -130,7 +165,7 @@ meas tran tap_minus_at_plus find v(tn) at=$&plus_now
 let tap_residual_mv = 1000 * abs(tap_plus_edge - tap_minus_at_plus - tap_plus + tap_minus)
 let tap_difference_mv = 1000 * (tap_plus - tap_minus)
 
-print threshold_plus_mv threshold_minus_mv threshold_error_mv
+print threshold_plus_mv threshold_minus_mv threshold_plus_down_mv threshold_minus_down_mv threshold_error_mv hysteresis_mv
 print resolve_plus_ns resolve_minus_ns kickback_input_mv kickback_tap_mv tap_shift_mv tap_residual_mv tap_difference_mv
 .endc
 .end
