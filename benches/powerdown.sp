@@ -44,9 +44,8 @@ vfdn fdn 0 0
 vinp inp_source 0 {vcm + 0.15}
 vinn inn_source 0 {vcm - 0.15}
 
-* the code benches' options (benches/converter.py, FAST): these figures need no tenth of a millivolt
-.options klu xtrtol=7 reltol=1e-3
-.tran 0.5n 2u
+.include benches/fast.spice
+.tran 2n 2u
 .control
 set num_threads=1
 save vdda#branch vddd#branch v.xdut.vsense_bias#branch v.xdut.vsense_sampler#branch v.xdut.vsense_mdac#branch
