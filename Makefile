@@ -8,7 +8,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RTL := rtl/imacyc_ctrl.sv
 COSIM := sim/imacyc_ctrl_cosim.sv
 
-.PHONY: all netlist rtl layout sim test unit rtl-test signoff clean
+.PHONY: all netlist rtl layout layout-plots sim test unit rtl-test signoff clean
 
 all: netlist rtl layout
 
@@ -70,3 +70,7 @@ build/layout/imacyc_mdac.gds: build/layout/imacyc_stage.gds build/layout/imacyc_
 
 build/layout:
 	mkdir -p $@
+
+# Layout pictures for doc/plots
+layout-plots: layout
+	klayout -b -r tools/layout_plot.py -rd cells="$(LAYOUT_CELLS)"

@@ -136,14 +136,40 @@ The full list of rows, met and open, is in the README.
 Area
 ----
 
-The MDAC is not drawn yet, so no block has a measured area. The capacitors give a floor: C1, C2 and C3 of both
-sides are 118 units of 2.35 x 2.35 um (about 650 um2 of MIM), and the two 1 pF tap capacitors of the ladder another
-970 um2.
+The MDAC is drawn (``make layout``), and the areas below are the cells' bounding boxes as ``signoff run
+signoff/mdac.toml`` reports them. The other blocks are not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+     - Contents
+   * - imacyc_stage
+     - 14,920 um2
+     - C1, C2, C3 of both sides as 118 single MIM units in one common-centroid array with a ring of dummies,
+       the summing-node, bottom-plate, DAC and reset switches, the early-edge gating
+   * - imacyc_ota
+     - 33,085 um2
+     - input pair interdigitated finger by finger with end dummies in its own ringed well, mirrored folding and
+       output rows, boosters in ringed wells
+   * - imacyc_cmfb
+     - 8,067 um2
+     - sense and refresh capacitors and their switches, mirrored about the output nets
+   * - imacyc_mdac
+     - 78,284 um2
+     - the three leaves and their wiring, every port labelled on metal
+
+The OTA takes the largest share, mostly the 480/0.5 input pair sized for offset and the 280/1.4 current sources.
+The extraction puts 96 to 103 fF of wiring on each summing node and 278 fF on each output.
+
+.. image:: plots/imacyc_mdac_layout.png
 
 Plots
 -----
 
-``plots/sine_tt.png`` and ``plots/levels_tt.png`` are made by ``tools/plots.py`` from the sine and levels runs of the
+The four layout pictures in ``plots/`` are KLayout views of the drawn cells, made by ``make layout-plots``. ``plots/sine_tt.png`` and
+``plots/levels_tt.png`` are made by ``tools/plots.py`` from the sine and levels runs of the
 sign-off named in the performance table.
 
 .. image:: plots/sine_tt.png

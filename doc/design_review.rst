@@ -138,3 +138,135 @@ names are those of ``signoff/imacyc.toml``; where the part is not built yet, the
      - medium
      - LATCH rises with the fall of P2, after T12X has opened, so the kickback moves no stored charge.
      - ``settle``, row ``hold_shift`` (7.0 mV before, 2.3 mV after, at tt).
+
+Review of the first whole-converter landing
+-------------------------------------------
+
+The landed schematics and benches were read again as at a design review, and the short benches were run at
+ss_cold, ff_hot and tt (R15 to R27). The revised plan was then read once more for its CPU budget and parasitics
+(P1, P3, P5). Figures are from ``signoff sim signoff/imacyc.toml BENCH --corner CORNER`` on the schematic unless
+the row says extracted, which means the drawn MDAC's extraction through its layout keys.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 27 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - The settle bench read its last hold point 0.2 ns before the P1E edge and fitted a geometric tail to three
+       samples, which turned steps of 0.15 mV into a 1.26 mV error at ss_cold and gave exactly 0 on a tail that
+       was not monotonic.
+     - high
+     - Each worst step is run twice from the same start, once with its phase ten times longer, so the final value
+       is simulated. Every value is read 1 ns before the early line starts to fall. The MDAC, its bias and the
+       comparators are driven through kit buffers.
+     - ``settle`` (rows ``settling`` and ``hold_shift``, and the MDAC configuration's ``settling``);
+       ``tests/test_waves.py`` on a known exponential, a ringing tail, a tail that is not monotonic and missing
+       input.
+   * - R16
+     - 3.86 uA in power-down at ff_hot, mostly minimum-length PMOS leakage in the clock generator, the OTA tail
+       leaking into M4, and CLK still toggling the input gate.
+     - high
+     - CLK gated by PD at the clock generator's first gate; every short PMOS in the clock generator, the stage's
+       gating, the CMFB logic and the OTA's PD inverter on HVT at 1.6 times the width; OTA and booster tails on
+       standard Vt.
+     - ``powerdown`` at every corner, entered from a running conversion, current of each block: 0.047 uA at ff_hot
+       on the schematic (MDAC 0.033, clock generator 0.009 uA).
+   * - R17
+     - The early lines led by only 0.38 ns at ff_hot, so DAC charge reached the summing node before T12X opened,
+       and the held residue moved with the decision.
+     - high
+     - Two more delay cells in each early chain and T12X, T3X from the early lines: 1.38 ns of advance at ff_hot
+       (``clkgen``), and the last early gate leads the first bottom-plate or DAC gate at the MDAC by 1.26 ns at
+       ff_hot and 1.62 ns at ss_cold.
+     - ``edges`` at every corner (row ``early_advance``). The held residue still moves by about 2 mV whenever d is
+       not 0 (row ``hold_shift`` open): the advance was not the main cause. By hand on the settle deck at 1.8 V and
+       27 C, sf gave 2.28 mV and fs 1.60 mV of shift, and fs an amplify error of 0.99 mV.
+   * - R18
+     - OTA offset sigma 3.0 mV, worst 7.67 mV of 30, from the LVT input pair in moderate inversion.
+     - medium
+     - Input pair 480/0.5 in weak inversion, M9 280/1.4, booster pairs 32/1 and mirrors 10/2.
+     - ``ota_offset`` over 30 samples at tt: 2.80 mV worst, signed sigma 1.30 mV (schematic); three other seeds
+       gave sigma 0.97 to 1.25 mV, so 5 mV lies beyond four sigma.
+   * - R19
+     - Non-overlap was judged at VDD/2, and the stage's own T12XE and T3XE gating was in no bench.
+     - medium
+     - Every MDAC and sampler switch is judged on and off at its own threshold against the level it passes, in a
+       whole conversion.
+     - ``phases`` at every corner (rows ``switch_gap``, ``switch_gap_max``, ``switch_overlaps``);
+       ``tests/test_phases.py``.
+   * - R20
+     - The wake bench compared the first codes with the third conversion of the same wake, so a common drift
+       cancelled.
+     - medium
+     - Each first code against the code of the same level in a run that never powered down, at -0.7, -0.2, 0.2
+       and 0.7 V, weighted with that run's own calibration; the four wakes run one after another in one transient.
+     - ``wake`` at every corner (rows ``wake_code``, ``wake_time``); ``tests/test_converter.py`` on the release
+       schedule, the PD line and the first VALID after each release.
+   * - R21
+     - The OTA's gain at the residue ends was assumed, never measured.
+     - medium
+     - DC gain and saturation margins with each output at 0.4 V and 1.2 V.
+     - ``ota_op`` at every corner (rows ``ota_gain_ends``, ``ota_saturation_ends``). Missed at the hot corners on
+       the extracted OTA (rows open).
+   * - R22
+     - The bias current followed the corner (6.79 uA at ss_cold against 10 uA), and start-up took 440 ns.
+     - medium
+     - R1 at the kit's 1.41 um width, sized for 10 uA units at ss_cold; IP1 doubled to 20 uA.
+     - ``startup`` at every corner: 373 ns at ss_cold, 286 ns at tt (schematic); ``power`` at tt.
+   * - R23
+     - Nothing made the DAC decode one-hot.
+     - medium
+     - Each DAC gate is a NAND that also takes the other two lines' complements, so a line rises only while the
+       other two are off.
+     - ``onehot`` with the comparator inputs stepped through their threshold (row ``dac_one_hot``). The deck gives
+       0 for the old decode too, because a mid-level input regenerates before P2, so it shows the new decode clean
+       but does not reproduce the old fault.
+   * - R24
+     - ``loop.sp`` and ``switches.sp`` carried copies of the MDAC's devices and sizes.
+     - high
+     - Both benches instantiate the cells. The loop bench wires the stage, OTA and CMFB as the MDAC does, with its
+       probe at the OTA outputs, and adds the parent routing read from the MDAC's extraction.
+     - ``loop`` and ``switches`` at every corner, on the extracted leaves.
+   * - R25
+     - The schematics were written by a Python program and could not be edited in xschem.
+     - medium
+     - The writer and its block descriptions are gone; the schematics are the sources. The MDAC is the parent of
+       the stage network, OTA and CMFB, and the wire-load estimates sat in the leaves until they were drawn.
+     - ``make netlist``; the planted start-up fault now patches the bias schematic.
+   * - R26
+     - The whole sign-off took 43 minutes and 306 CPU minutes on 8 cores.
+     - high
+     - 2 ns steps and xtrtol = 10 for the whole-converter runs (476 to 272 s of CPU for four conversions at tt,
+       every code kept), the wake levels in one transient, the beyond-scale inputs inside the level runs, the
+       settle bench on the MDAC alone.
+     - The README's table of bench times. Open: the drawn MDAC's extraction has a device for every finger (400
+       against 156), which took back most of the gain, and the whole run is still above 200 CPU minutes.
+   * - R27
+     - In the converter the first decision changes near +-0.24 V rather than +-0.20 V, because of kickback into the
+       open-loop OTA outputs when the comparators latch.
+     - medium
+     - Not fixed. The comparator bench now ramps both ways (+-203 mV at tt) and reports hysteresis; with the inputs
+       fed through 100 kOhm and 150 fF it moves to +-216 mV.
+     - ``comp`` over 30 samples (27.0 mV worst). Redundancy covers the error; a bench driving the comparators from
+       the real MDAC is still to come.
+   * - P1
+     - The planned benches add up to about 400 CPU minutes.
+     - high
+     - As R26.
+     - As R26.
+   * - P3
+     - With only the leaves drawn, the parent's routing would have been ideal wire.
+     - medium
+     - The MDAC parent has its own layout key, so every bench that instantiates it simulates its whole flat
+       extraction; the loop bench adds the parent routing (XP 1.8, XN 2.5, OUTP 13.4, OUTN 18.7, CMC 34.3 fF).
+     - ``signoff/imacyc.toml`` layout keys; ``loop``.
+   * - P5
+     - A constant-gm core holds gm, not current.
+     - medium
+     - As R22: the units are 10 uA at ss_cold and 14.7 uA at tt, and power is judged at tt.
+     - ``startup``, ``power``.

@@ -165,3 +165,48 @@ Wake figure hidden by its own reference
    first code with the code of the same level in a run that never powered down, at four levels that include the
    first decision's thresholds, with coefficients from that run's own calibration. At tt (``wake``) the codes agree
    within 1 LSB and the first code comes 1.833 us after the release.
+
+Offset set by the current sources
+   The 100/0.7 LVT input pair sat in moderate inversion (0.74 mS at 62 uA), so the sinks and sources weighed in
+   with gm3/gm1 = 1.56 and gm9/gm1 = 1.32, and the pair carried 59% of the offset variance (a scratch sensitivity
+   deck weighted with Monte Carlo sigmas). A 480/0.5 pair in weak inversion, M9 at 280/1.4 and larger booster
+   devices brought the worst of 30 samples from 7.67 to 2.80 mV (``ota_offset`` at tt). Longer M3 and M4 sinks
+   would cut it further, but they dropped the flip-around phase margin at ss_cold to 25 to 47 deg and were taken
+   back.
+
+Power-down leakage in short PMOS
+   Minimum-length pfet_01v8 leak about 52 nA per um at ff_hot, against 66 pA per um for an HVT device of the same
+   length. Every short PMOS of the clock generator, the stage's gating, the CMFB logic and the OTA's PD inverter is
+   now HVT at 1.6 times the width, the OTA tails are standard Vt so nothing leaks into M4 while PD holds CMC at
+   VCMI, and CLK is gated by PD at the clock generator's first gate. ``powerdown`` at ff_hot: 3.86 uA before,
+   0.047 uA after (schematic).
+
+Held residue still tied to the decision
+   With the early lines 1.26 ns ahead of the first bottom-plate or DAC gate at the MDAC (``edges`` at ff_hot), the
+   held residue still moves by about 2 mV whenever d is not 0 (``settle``). Probing the summing nodes at tt showed
+   XP - XN stepping by about 3.5 mV when T3V and T12XE open together, and nothing when the DAC switches open later,
+   so the charge comes from the summing-node and C3 switches. This is the first recorded attempt at the row
+   hold_shift.
+
+Settle bench off its own program on the extraction
+   The settle bench sets every decision itself and creeps out from -D over four d = -1 amplifications to reach a
+   residue where d = 0 applies. That point moves by about 0.1 V per 0.01 of radix, and on the drawn MDAC at tt it
+   came to -0.269 V, outside the window a comparator could decide d = 0 in, so the bench stopped. Its check caught
+   it, as meant; the program has to start nearer the levels it needs.
+
+Settling lost to the drawn MDAC
+   On the extraction the d = +1 amplify at ss_cold left 1.46 mV after 32 ns (``settle``, before it stopped),
+   against 0.27 mV on the schematic. The summing nodes carry 96 to 103 fF of wiring and the outputs 278 fF, where
+   the schematics had estimated 4 and 20 fF; most of it is in the OTA's own rows (the 48-finger pair and its well).
+
+OTA cascodes out of saturation at the low residue end
+   With an output at 0.4 V the boosted NMOS cascodes M5N and M5P leave saturation at the hot corners, and the
+   differential gain falls to 54.2 dB at ss_hot and 27.8 dB at ff_hot (``ota_op``, extracted), against 66 dB.
+
+Layout
+   The kit generator's ``w`` is per finger, so it is passed W/nf. nf = 2 devices at L = 0.15 alternate their gate
+   contacts, and a joining poly bar trips Magic's subcell overlap rule, so such devices are drawn as finger-sized
+   instances. The MIM units first stood 1.34 um too close to unrelated metal 3 (capm.11, 1,820 errors) and now sit
+   on a 6.8 by 3.9 um pitch. Tap strips along every row cleared the latch-up rules, and a band taller than 30 um
+   gets an n-tap in every gap between devices (LU.3), which Magic's own check did not report and the full rules
+   did. The estimated wire loads had to leave the drawn leaves, because LVS refuses ideal capacitors.

@@ -21,7 +21,9 @@ down between rows and converts again within 2 us of release.
 
 Every analog block is a transistor-level xschem schematic on the SKY130 PDK, the assembly is hand-written SPICE, and
 the controller is SystemVerilog run in Icarus inside ngspice (d_cosim). The calibration solver and the code formula
-are Python in `model/`. The MDAC is not drawn yet, so every figure below comes from the schematic netlists.
+are Python in `model/`. The MDAC (stage network, OTA and CMFB) is drawn by Magic Tcl scripts in `layout/`, DRC and
+LVS clean, and every bench that instantiates it or one of its leaves simulates the extraction; the other blocks are
+simulated from their schematics.
 
 ## Results
 
@@ -72,16 +74,19 @@ to codes 0 and 1023. The table below is printed by `tools/results.py` from that 
 | Command | What it does |
 |---|---|
 | `make sim` | converts the eight DC levels at tt on the transistors, after the three calibration conversions, and prints the codes |
-| `make test` | what CI runs: builds everything from source, runs the short tests, then `signoff run signoff/imacyc.toml` whole, and prints `signoff/pending` |
+| `make layout` | draws the MDAC and its three leaves into `build/layout/` (Magic, about 1.5 minutes) |
+| `make test` | what CI runs: builds everything from source, runs the short tests, then `signoff run` whole on `signoff/mdac.toml` and `signoff/imacyc.toml`, and prints `signoff/pending` |
 
 The schematics in `xschem/` are the sources, edited in xschem, with the reason for each size written beside the
 device; `make netlist` netlists them into `build/xschem/`.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the benches of
-`signoff/imacyc.toml` at the corners of the specification, holds every figure to the locked limits in
-`signoff/imacyc.limits.toml`, and tries the planted fault. Its last line is the verdict, and only `SIGNOFF PASS`
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). Two configurations are
+judged. `signoff/imacyc.toml` runs the benches at the corners of the specification, holds every figure to the locked
+limits in `signoff/imacyc.limits.toml`, and tries the planted start-up fault. `signoff/mdac.toml` judges the drawn
+MDAC alone: DRC in Magic and KLayout, LVS of each cell, its settling row from `signoff/mdac.limits.toml`, and the
+planted layout fault. Its last line is the verdict, and only `SIGNOFF PASS`
 means signed off. Items that are not met or not built yet are listed, with their reasons, in `signoff/pending`,
 and while any stands there the verdict is `SIGNOFF OPEN`.
 
@@ -100,7 +105,8 @@ whole-converter runs cost about 2 CPU minutes per simulated microsecond.
 | `rtl/imacyc_ctrl.sv`, `sim/imacyc_ctrl_cosim.sv` | the controller and its co-simulation wrapper |
 | `benches/` | the ngspice decks and the whole-converter benches |
 | `model/` | the stage model, the calibration solver, the code formula and the figures of merit |
-| `tests/` | unit tests, the controller's Icarus bench, the planted fault |
+| `layout/` | the Magic Tcl scripts of the MDAC and its leaves, with their shared placing and wiring procedures |
+| `tests/` | unit tests, the controller's Icarus bench, the planted faults (`tests/faults/`) |
 | `doc/` | datasheet, design review table, design failures |
 
 Tools used: ngspice 45 with XSPICE and the Icarus shim, xschem, Icarus Verilog 13, Python 3.11 with NumPy, and
