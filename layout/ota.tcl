@@ -19,7 +19,7 @@ set pbias {
     {MD7 pfet_01v8 1 0.15 1 VBP VDDA PDB}
     {MD8 pfet_01v8 1 0.15 1 VCP VDDA PDB}
     {MB9 pfet_01v8 140 1 5 VCP YP VCP}
-    {MB10 pfet_01v8 4.4 1 2 YP VDDA VCP}
+    {MB10 pfet_01v8 6 1 2 YP VDDA VCP}
     {M9P_2 pfet_01v8 140 1.4 7 SP VDDA VBP}
 }
 set ptail {
@@ -75,33 +75,33 @@ set boostp {
 # NMOS: folding sinks and cascodes mirrored; output presets first, where the
 # output lines leave, then bias and power-down
 set nfold {
-    {MA3N nfet_01v8 16 2 2 AF1N VSS IP1}
-    {MA4N nfet_01v8 16 2 2 AF2N VSS IP1}
-    {M3N nfet_01v8 72 2 9 FN VSS IP1}
-    {M4N nfet_01v8 40 2 5 FN VSS CMC}
-    {M5N nfet_01v8 20 0.5 4 OUTN FN GN}
-    {M5P nfet_01v8 20 0.5 4 OUTP FP GP}
-    {M4P nfet_01v8 40 2 5 FP VSS CMC}
-    {M3P nfet_01v8 72 2 9 FP VSS IP1}
-    {MA4P nfet_01v8 16 2 2 AF2P VSS IP1}
-    {MA3P nfet_01v8 16 2 2 AF1P VSS IP1}
+    {MA3N nfet_01v8 32 1 4 AF1N VSS IP1}
+    {MA4N nfet_01v8 32 1 4 AF2N VSS IP1}
+    {M3N nfet_01v8 144 1 18 FN VSS IP1}
+    {M4N nfet_01v8 80 1 10 FN VSS CMC}
+    {M5N nfet_01v8 120 0.5 24 OUTN FN GN}
+    {M5P nfet_01v8 120 0.5 24 OUTP FP GP}
+    {M4P nfet_01v8 80 1 10 FP VSS CMC}
+    {M3P nfet_01v8 144 1 18 FP VSS IP1}
+    {MA4P nfet_01v8 32 1 4 AF2P VSS IP1}
+    {MA3P nfet_01v8 32 1 4 AF1P VSS IP1}
 }
 set nbias {
     {MD9 nfet_01v8_lvt 1 0.15 1 OUTP VCM PD}
     {MD11 nfet_01v8_lvt 1 0.15 1 OUTN VCM PD}
     {MDN nfet_01v8 1 0.15 1 GN VSS PD}
-    {MA5N nfet_01v8 6 0.5 1 GN AF1N IP2}
-    {MA6N nfet_01v8 6 0.5 1 ADN AF2N IP2}
-    {MB1 nfet_01v8 16 2 2 IP1 VSS IP1}
+    {MA5N nfet_01v8 8 0.5 1 GN AF1N IP2}
+    {MA6N nfet_01v8 8 0.5 1 ADN AF2N IP2}
+    {MB1 nfet_01v8 32 1 4 IP1 VSS IP1}
     {MB2 nfet_01v8 8.6 1 1 IP2 YN IP2}
-    {MB3 nfet_01v8 2.6 4 1 YN VSS IP2}
-    {MB6 nfet_01v8 24 2 3 VBP VSS IP1}
-    {MB8 nfet_01v8 16 2 2 VCP VSS IP1}
+    {MB3 nfet_01v8 5.2 4 1 YN VSS IP2}
+    {MB6 nfet_01v8 48 1 6 VBP VSS IP1}
+    {MB8 nfet_01v8 32 1 4 VCP VSS IP1}
     {MD2 nfet_01v8 0.5 0.15 1 PDB VSS PD}
     {MD3 nfet_01v8 1 0.15 1 IP1 VSS PD}
     {MD4 nfet_01v8 1 0.15 1 IP2 VSS PD}
-    {MA6P nfet_01v8 6 0.5 1 ADP AF2P IP2}
-    {MA5P nfet_01v8 6 0.5 1 GP AF1P IP2}
+    {MA6P nfet_01v8 8 0.5 1 ADP AF2P IP2}
+    {MA5P nfet_01v8 8 0.5 1 GP AF1P IP2}
     {MDP nfet_01v8 1 0.15 1 GP VSS PD}
 }
 

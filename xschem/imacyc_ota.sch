@@ -45,24 +45,24 @@ C {lab_pin.sym} 1220 70 0 0 {name=l15 lab=VDDA}
 C {lab_pin.sym} 1220 100 0 0 {name=l16 lab=VDDA}
 T {6 units of MB5, half the tail} 1160 180 0 0 0.15 0.15 {}
 T {folding sinks and cascodes} -40 360 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 460 0 0 {name=M3N L=2 W=72 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 460 0 0 {name=M3N L=1 W=144 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 430 0 0 {name=l17 lab=FN}
 C {lab_pin.sym} -20 460 0 1 {name=l18 lab=IP1}
 C {lab_pin.sym} 20 490 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 20 460 0 0 {name=l20 lab=VSS}
-T {9 units of MB1, long for ro and matching} -40 540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 460 0 0 {name=M4N L=2 W=40 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {9 units of MB1, Vdsat 69 mV at ss_cold to 122 mV at ff_hot} -40 540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 460 0 0 {name=M4N L=1 W=80 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 430 0 0 {name=l21 lab=FN}
 C {lab_pin.sym} 380 460 0 1 {name=l22 lab=CMC}
 C {lab_pin.sym} 420 490 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 420 460 0 0 {name=l24 lab=VSS}
 T {5 units of MB1 on the CMFB line} 360 540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 460 0 0 {name=M5N L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 460 0 0 {name=M5N L=0.5 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 430 0 0 {name=l25 lab=OUTN}
 C {lab_pin.sym} 780 460 0 1 {name=l26 lab=GN}
 C {lab_pin.sym} 820 490 0 0 {name=l27 lab=FN}
 C {lab_pin.sym} 820 460 0 0 {name=l28 lab=VSS}
-T {boosted, so short and small for the boost loop bandwidth} 760 540 0 0 0.15 0.15 {}
+T {boosted, wide for Vdsat under 0.1 V at ff_hot, 50 mV margin at 0.38 V out} 760 540 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 460 0 0 {name=M7N L=1 W=200 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 490 0 0 {name=l29 lab=OUTN}
 C {lab_pin.sym} 1180 460 0 1 {name=l30 lab=VCP}
@@ -75,24 +75,24 @@ C {lab_pin.sym} 1580 460 0 1 {name=l34 lab=VBP}
 C {lab_pin.sym} 1620 430 0 0 {name=l35 lab=VDDA}
 C {lab_pin.sym} 1620 460 0 0 {name=l36 lab=VDDA}
 T {low density, Vdsat under 0.12 V} 1560 540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=M3P L=2 W=72 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=M3P L=1 W=144 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 750 0 0 {name=l37 lab=FP}
 C {lab_pin.sym} -20 780 0 1 {name=l38 lab=IP1}
 C {lab_pin.sym} 20 810 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 20 780 0 0 {name=l40 lab=VSS}
-T {9 units of MB1, long for ro and matching} -40 860 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 780 0 0 {name=M4P L=2 W=40 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {9 units of MB1, Vdsat 69 mV at ss_cold to 122 mV at ff_hot} -40 860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 780 0 0 {name=M4P L=1 W=80 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 750 0 0 {name=l41 lab=FP}
 C {lab_pin.sym} 380 780 0 1 {name=l42 lab=CMC}
 C {lab_pin.sym} 420 810 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 420 780 0 0 {name=l44 lab=VSS}
 T {5 units of MB1 on the CMFB line} 360 860 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 780 0 0 {name=M5P L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 780 0 0 {name=M5P L=0.5 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 750 0 0 {name=l45 lab=OUTP}
 C {lab_pin.sym} 780 780 0 1 {name=l46 lab=GP}
 C {lab_pin.sym} 820 810 0 0 {name=l47 lab=FP}
 C {lab_pin.sym} 820 780 0 0 {name=l48 lab=VSS}
-T {boosted, so short and small for the boost loop bandwidth} 760 860 0 0 0.15 0.15 {}
+T {boosted, wide for Vdsat under 0.1 V at ff_hot, 50 mV margin at 0.38 V out} 760 860 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 780 0 0 {name=M7P L=1 W=200 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 810 0 0 {name=l49 lab=OUTP}
 C {lab_pin.sym} 1180 780 0 1 {name=l50 lab=VCP}
@@ -125,25 +125,25 @@ C {lab_pin.sym} 780 1225 0 1 {name=l66 lab=YN}
 C {lab_pin.sym} 820 1195 0 0 {name=l67 lab=ATN}
 C {lab_pin.sym} 820 1225 0 0 {name=l68 lab=ATN}
 T {matched to MA1, YN is the fold target} 760 1305 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1225 0 0 {name=MA3N L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1225 0 0 {name=MA3N L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1195 0 0 {name=l69 lab=AF1N}
 C {lab_pin.sym} 1180 1225 0 1 {name=l70 lab=IP1}
 C {lab_pin.sym} 1220 1255 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 1220 1225 0 0 {name=l72 lab=VSS}
 T {units of MB1} 1160 1305 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1225 0 0 {name=MA4N L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1225 0 0 {name=MA4N L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1195 0 0 {name=l73 lab=AF2N}
 C {lab_pin.sym} 1580 1225 0 1 {name=l74 lab=IP1}
 C {lab_pin.sym} 1620 1255 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 1620 1225 0 0 {name=l76 lab=VSS}
 T {units of MB1} 1560 1305 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1545 0 0 {name=MA5N L=0.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1545 0 0 {name=MA5N L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1515 0 0 {name=l77 lab=GN}
 C {lab_pin.sym} -20 1545 0 1 {name=l78 lab=IP2}
 C {lab_pin.sym} 20 1575 0 0 {name=l79 lab=AF1N}
 C {lab_pin.sym} 20 1545 0 0 {name=l80 lab=VSS}
-T {small, keeps the booster poles above 1 GHz} -40 1625 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1545 0 0 {name=MA6N L=0.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {8 um puts AF1 10 mV over YN, for the sinks at ss_cold} -40 1625 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1545 0 0 {name=MA6N L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1515 0 0 {name=l81 lab=ADN}
 C {lab_pin.sym} 380 1545 0 1 {name=l82 lab=IP2}
 C {lab_pin.sym} 420 1575 0 0 {name=l83 lab=AF2N}
@@ -189,25 +189,25 @@ C {lab_pin.sym} 780 1865 0 1 {name=l108 lab=YN}
 C {lab_pin.sym} 820 1835 0 0 {name=l109 lab=ATP}
 C {lab_pin.sym} 820 1865 0 0 {name=l110 lab=ATP}
 T {matched to MA1, YN is the fold target} 760 1945 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1865 0 0 {name=MA3P L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1865 0 0 {name=MA3P L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1835 0 0 {name=l111 lab=AF1P}
 C {lab_pin.sym} 1180 1865 0 1 {name=l112 lab=IP1}
 C {lab_pin.sym} 1220 1895 0 0 {name=l113 lab=VSS}
 C {lab_pin.sym} 1220 1865 0 0 {name=l114 lab=VSS}
 T {units of MB1} 1160 1945 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1865 0 0 {name=MA4P L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1865 0 0 {name=MA4P L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1835 0 0 {name=l115 lab=AF2P}
 C {lab_pin.sym} 1580 1865 0 1 {name=l116 lab=IP1}
 C {lab_pin.sym} 1620 1895 0 0 {name=l117 lab=VSS}
 C {lab_pin.sym} 1620 1865 0 0 {name=l118 lab=VSS}
 T {units of MB1} 1560 1945 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2185 0 0 {name=MA5P L=0.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2185 0 0 {name=MA5P L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2155 0 0 {name=l119 lab=GP}
 C {lab_pin.sym} -20 2185 0 1 {name=l120 lab=IP2}
 C {lab_pin.sym} 20 2215 0 0 {name=l121 lab=AF1P}
 C {lab_pin.sym} 20 2185 0 0 {name=l122 lab=VSS}
-T {small, keeps the booster poles above 1 GHz} -40 2265 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2185 0 0 {name=MA6P L=0.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {8 um puts AF1 10 mV over YN, for the sinks at ss_cold} -40 2265 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2185 0 0 {name=MA6P L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 2155 0 0 {name=l123 lab=ADP}
 C {lab_pin.sym} 380 2185 0 1 {name=l124 lab=IP2}
 C {lab_pin.sym} 420 2215 0 0 {name=l125 lab=AF2P}
@@ -236,24 +236,24 @@ C {lab_pin.sym} 2000 2155 0 0 {name=l139 lab=GP}
 C {lab_pin.sym} 2000 2215 0 0 {name=l140 lab=VSS}
 T {damps the boost loop, no peaking in the main loop gain} 1960 2265 0 0 0.15 0.15 {}
 T {bias from the four currents} -40 2505 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2605 0 0 {name=MB1 L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2605 0 0 {name=MB1 L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2575 0 0 {name=l141 lab=IP1}
 C {lab_pin.sym} -20 2605 0 1 {name=l142 lab=IP1}
 C {lab_pin.sym} 20 2635 0 0 {name=l143 lab=VSS}
 C {lab_pin.sym} 20 2605 0 0 {name=l144 lab=VSS}
-T {2 sink units, IP1 is 20 uA} -40 2685 0 0 0.15 0.15 {}
+T {2 sink units of 16/1, IP1 is 20 uA} -40 2685 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 2605 0 0 {name=MB2 L=1 W=8.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 2575 0 0 {name=l145 lab=IP2}
 C {lab_pin.sym} 380 2605 0 1 {name=l146 lab=IP2}
 C {lab_pin.sym} 420 2635 0 0 {name=l147 lab=YN}
 C {lab_pin.sym} 420 2605 0 0 {name=l148 lab=VSS}
-T {M5 density at 10 uA} 360 2685 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 2605 0 0 {name=MB3 L=4 W=2.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {sets IP2 one Vgs over YN for MA5 and MA6} 360 2685 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2605 0 0 {name=MB3 L=4 W=5.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 2575 0 0 {name=l149 lab=YN}
 C {lab_pin.sym} 780 2605 0 1 {name=l150 lab=IP2}
 C {lab_pin.sym} 820 2635 0 0 {name=l151 lab=VSS}
 C {lab_pin.sym} 820 2605 0 0 {name=l152 lab=VSS}
-T {triode, sets the fold nodes near 0.22 V} 760 2685 0 0 0.15 0.15 {}
+T {triode, YN 0.12 V at ss_cold to 0.24 V at ff_hot, so the sinks and M5 both keep 50 mV at 0.38 V out} 760 2685 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 2605 0 0 {name=MB4 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 2635 0 0 {name=l153 lab=IN1}
 C {lab_pin.sym} 1180 2605 0 1 {name=l154 lab=IN1}
@@ -266,7 +266,7 @@ C {lab_pin.sym} 1580 2605 0 1 {name=l158 lab=IN2}
 C {lab_pin.sym} 1620 2575 0 0 {name=l159 lab=VDDA}
 C {lab_pin.sym} 1620 2605 0 0 {name=l160 lab=VDDA}
 T {tail unit, 10 uA} 1560 2685 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2925 0 0 {name=MB6 L=2 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2925 0 0 {name=MB6 L=1 W=48 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2895 0 0 {name=l161 lab=VBP}
 C {lab_pin.sym} -20 2925 0 1 {name=l162 lab=IP1}
 C {lab_pin.sym} 20 2955 0 0 {name=l163 lab=VSS}
@@ -278,7 +278,7 @@ C {lab_pin.sym} 380 2925 0 1 {name=l166 lab=VBP}
 C {lab_pin.sym} 420 2895 0 0 {name=l167 lab=VDDA}
 C {lab_pin.sym} 420 2925 0 0 {name=l168 lab=VDDA}
 T {M9 density at 30 uA} 360 3005 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 2925 0 0 {name=MB8 L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2925 0 0 {name=MB8 L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 2895 0 0 {name=l169 lab=VCP}
 C {lab_pin.sym} 780 2925 0 1 {name=l170 lab=IP1}
 C {lab_pin.sym} 820 2955 0 0 {name=l171 lab=VSS}
@@ -290,12 +290,12 @@ C {lab_pin.sym} 1180 2925 0 1 {name=l174 lab=VCP}
 C {lab_pin.sym} 1220 2895 0 0 {name=l175 lab=YP}
 C {lab_pin.sym} 1220 2925 0 0 {name=l176 lab=VDDA}
 T {wide, keeps MB8 in saturation at ss_hot} 1160 3005 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 2925 0 0 {name=MB10 L=1 W=4.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2925 0 0 {name=MB10 L=1 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 2955 0 0 {name=l177 lab=YP}
 C {lab_pin.sym} 1580 2925 0 1 {name=l178 lab=VCP}
 C {lab_pin.sym} 1620 2895 0 0 {name=l179 lab=VDDA}
 C {lab_pin.sym} 1620 2925 0 0 {name=l180 lab=VDDA}
-T {triode, sets M9 Vds near 0.25 V} 1560 3005 0 0 0.15 0.15 {}
+T {triode, M9 Vds 0.17 to 0.29 V, leaves M7 60 mV at 1.2 V out at ss_hot} 1560 3005 0 0 0.15 0.15 {}
 T {power-down clamps and output preset} -40 3185 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 3285 0 0 {name=MD1 L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 3315 0 0 {name=l181 lab=PDB}
