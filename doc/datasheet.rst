@@ -150,14 +150,14 @@ signoff/mdac.toml`` reports them. The other blocks are not drawn yet.
      - C1, C2, C3 of both sides as 118 single MIM units in one common-centroid array with a ring of dummies,
        the summing-node, bottom-plate, DAC and reset switches, the early-edge gating
    * - imacyc_ota
-     - 33,085 um2
+     - 43,443 um2
      - input pair interdigitated finger by finger with end dummies in its own ringed well, mirrored folding and
        output rows, boosters in ringed wells
    * - imacyc_cmfb
      - 8,067 um2
      - sense and refresh capacitors and their switches, mirrored about the output nets
    * - imacyc_mdac
-     - 78,284 um2
+     - 90,957 um2
      - the three leaves and their wiring, every port labelled on metal
 
 The OTA takes the largest share, mostly the 480/0.5 input pair sized for offset and the 280/1.4 current sources.

@@ -211,8 +211,9 @@ the row says extracted, which means the drawn MDAC's extraction through its layo
      - The OTA's gain at the residue ends was assumed, never measured.
      - medium
      - DC gain and saturation margins with each output at 0.4 V and 1.2 V.
-     - ``ota_op`` at every corner (rows ``ota_gain_ends``, ``ota_saturation_ends``). Missed at the hot corners on
-       the extracted OTA (rows open).
+     - ``ota_op`` at every corner (rows ``ota_gain_ends``, ``ota_saturation_ends``). The first run on the extracted
+       OTA found 27.8 dB at ff_hot; with the fold-node window widened the gain at the ends is at least 74.2 dB and
+       every device keeps 52.5 mV of saturation (extracted).
    * - R22
      - The bias current followed the corner (6.79 uA at ss_cold against 10 uA), and start-up took 440 ns.
      - medium

@@ -200,8 +200,14 @@ Settling lost to the drawn MDAC
    the schematics had estimated 4 and 20 fF; most of it is in the OTA's own rows (the 48-finger pair and its well).
 
 OTA cascodes out of saturation at the low residue end
-   With an output at 0.4 V the boosted NMOS cascodes M5N and M5P leave saturation at the hot corners, and the
-   differential gain falls to 54.2 dB at ss_hot and 27.8 dB at ff_hot (``ota_op``, extracted), against 66 dB.
+   With an output at 0.4 V the boosted NMOS cascodes M5N and M5P left saturation at the hot corners, and the
+   differential gain fell to 54.2 dB at ss_hot and 27.8 dB at ff_hot (``ota_op``, extracted), against 66 dB. The
+   fold-node target YN from the MB2/MB3 self-cascode tracks the sinks' Vdsat (0.21 V at ss_cold, 0.40 V at ff_hot),
+   while the window it must sit in stays near 0.21 V at every corner, and the bias current at ff_hot is 1.5 times
+   that at tt. The window was widened: sink unit 16/1 instead of 8/2, M5 120/0.5 instead of 20/0.5, MB3 5.2/4, MA5
+   and MA6 8 um, MB10 6 um. Gain at the ends is now 74.2 dB at ss_hot and 85.6 dB at ff_hot, with at least 52.5 mV
+   of saturation margin everywhere, at a cost of 6 to 11.5 deg of phase margin (61.7 deg at ss_cold, flip-around)
+   and 7% of crossover. A YN that follows one sink's Vdsat plus a fixed offset would let M5 shrink again.
 
 Layout
    The kit generator's ``w`` is per finger, so it is passed W/nf. nf = 2 devices at L = 0.15 alternate their gate
