@@ -2,6 +2,7 @@
 
 import concurrent.futures
 import dataclasses
+import itertools
 import os
 import pathlib
 import re
@@ -13,7 +14,7 @@ from benches import converter, waves
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PARENT = ROOT / "build" / "xschem" / "imacyc_mdac.spice"
-CELLS = ("imacyc_mdac", "imacyc_stage", "imacyc_ota", "imacyc_cmfb", "imacyc_bias", "imacyc_comp", "imacyc_ladder")
+CELLS = ("imacyc_mdac", "imacyc_stage", "imacyc_ota", "imacyc_cmfb", "imacyc_bias", "imacyc_comp", "imacyc_ladder", "imacyc_sampler")
 
 # Phase timing at the driver inputs, as the clock generator makes it
 GAP = 1.2e-9                # non-overlap between P1 and P2
@@ -35,17 +36,23 @@ SAME_START = 10e-6          # both runs of a step must agree this closely where 
 # At reltol = 1e-4 a held output drifted by 0.15 mV over a 400 ns phase at ss_cold, which is numerical charge
 # error on the floating summing nodes, not settling; at 1e-5 it moves by about 10 uV.
 OPTIONS = ".options klu reltol=1e-5"
+PRINT_STEP = 0.2e-9
+MAX_STEP = 0.2e-9
+JOBS = 2
 
-LINES = ("rst", "t12v", "t12x", "t3v", "t3x", "b1o", "b2o", "dup", "dmid", "ddn", "p1", "p2")
-COMPLEMENTED = ("rst", "b1o", "b2o", "dup", "dmid", "ddn", "p1", "p2")
+LINES = ("rst", "t12v", "t12x", "t3v", "t3x", "b1o", "b2o", "dup", "dmid", "ddn", "p1", "p2", "s", "cals")
+COMPLEMENTED = ("rst", "b1o", "b2o", "dup", "dmid", "ddn", "p1", "p2", "s", "cals")
 EARLY = ("t12v", "t3v")
 DAC = {1: "dup", 0: "dmid", -1: "ddn"}
 PROBES = ("outp", "outn", "p1", "p2", "t12v", "t3v")
 
-# Switches closed in each kind of half clock, besides the phase line itself
+# Switches closed in each kind of half clock, besides the phase line itself. The sampler's input gates (S)
+# follow the phase, not the early line, so the top plates open first. A short samples VCM, as calibration does.
 CLOSED = {
     ("reset", 1): {"rst", "t12v", "b1o", "b2o"},
     ("reset", 2): {"rst", "t12v", "t3v", "b1o", "b2o"},
+    ("sample", 2): {"s", "rst", "t12v", "t3v"},
+    ("short", 2): {"cals", "rst", "t12v", "t3v"},
     ("float", 1): {"rst"},
     ("float", 2): {"rst", "t3v"},
     ("flip", 1): {"t12x", "b1o", "b2o"},
@@ -53,12 +60,19 @@ CLOSED = {
     ("hold", 1): {"t3x", "t12v", "b1o", "b2o"},
     ("amplify", 2): {"t12x", "b1o", "t3v"},
 }
+CLOSED_KINDS = {kind for kind, _ in CLOSED}
 
-# The radix and DAC step the stage is drawn for, to check the bench's decisions against the residues
+# The radix and DAC step the stage is drawn for, and the spread over which the programs must stay valid
 RADIX = 1.95
 STEP = 0.76
+RADIX_SPREAD = (1.93, 1.97)
+STEP_SPREAD = 0.02
 RANGE = 0.78
 THRESHOLD = (0.14, 0.26)    # 200 mV with the 60 mV threshold budget either way
+MARGIN = 0.02               # every decision the bench makes lies this far inside its window
+
+# Input levels. MIDDLE is the largest a d = 0 decision takes with MARGIN to spare, less 5 mV for the sampling.
+MIDDLE = -0.235
 
 
 @dataclasses.dataclass(frozen=True)
@@ -74,19 +88,81 @@ class Slot:
         return closed | {DAC[self.decision]} if self.kind == "amplify" else closed
 
 
-def program():
-    """Half clocks of the run, from a reset into a calibration-like start and a flip-around of -D.
+@dataclasses.dataclass(frozen=True)
+class Program:
+    name: str
+    level: float            # differential input on the column line, V
+    slots: tuple
 
-    The bench sets every decision. From -D the residue creeps out over four amplifications with d = -1, so the
-    chain reaches -0.22 V, where d = 0 and then d = -1 give the larger steps of their kind. The chain is kept short
-    because a fixed decision sequence doubles any residue error at every amplification.
+
+def programs(full_scale):
+    """Independent conversions, each from a reset into one sample and at most one amplification.
+
+    Every worst step starts from a level the bench sets, so no error in the radix or the DAC steps can carry a
+    decision out of its window. Calibration forces d = +1 and -1 on a short, which gives the largest amplify of
+    either sign; a d = 0 amplify is largest at the edge of its window, and a flip-around at full scale.
     """
-    slots = [Slot("reset", 2), Slot("reset", 1), Slot("reset", 2)]
-    slots += [Slot("float", 1), Slot("flip", 2), Slot("flip", 1), Slot("amplify", 2, 1, forced=True)]
-    slots += [Slot("hold", 1), Slot("float", 2), Slot("float", 1), Slot("flip", 2), Slot("flip", 1)]
-    for index, decision in enumerate((-1, -1, -1, -1, 0, -1)):
-        slots += [Slot("hold", 1)] * (index > 0) + [Slot("amplify", 2, decision)]
-    return slots + [Slot("hold", 1)]
+    start = (Slot("reset", 2), Slot("reset", 1))
+    flip = (Slot("float", 1), Slot("flip", 2))
+    after = (Slot("flip", 1),)
+
+    def amplify(decision, forced=False):
+        return (Slot("amplify", 2, decision, forced), Slot("hold", 1))
+
+    return [Program("full scale", full_scale, start + (Slot("sample", 2),) + flip),
+            Program("forced up", 0.0, start + (Slot("short", 2),) + flip + after + amplify(1, forced=True)),
+            Program("forced down", 0.0, start + (Slot("short", 2),) + flip + after + amplify(-1, forced=True)),
+            Program("middle", MIDDLE, start + (Slot("sample", 2),) + flip + after + amplify(0))]
+
+
+def ideal_residues(program, radix, step):
+    """Residue at the end of each half clock of an ideal stage.
+
+    A flip-around gives what C1 and C2 last sampled (the input, VCM on a short, or the output in a hold), and an
+    amplify gives g v - d D. The OTA reset leaves zero.
+    """
+    sampled = residue = 0.0
+    found = []
+    for slot in program.slots:
+        if slot.kind not in CLOSED_KINDS:
+            raise ValueError(f"{program.name}: no half clock of kind {slot.kind}")
+        if slot.kind == "sample":
+            sampled = program.level
+        elif slot.kind == "short":
+            sampled = 0.0
+        if slot.kind == "flip":
+            residue = sampled
+        elif slot.kind == "amplify":
+            residue = radix * residue - slot.decision * step
+        elif slot.kind == "hold":
+            sampled = residue
+        else:
+            residue = 0.0
+        found.append(residue)
+    return found
+
+
+def window_margin(decision, residue):
+    """How far a residue lies inside the window in which a comparator within its budget makes the decision."""
+    low, high = THRESHOLD
+    if decision not in DAC or not numpy.isfinite(residue):
+        raise ValueError(f"no decision {decision} on a residue of {residue}")
+    return {1: residue - low, 0: high - abs(residue), -1: -low - residue}[decision]
+
+
+def check_program(program):
+    """Every comparator decision MARGIN inside its window and every amplified residue in range, over the spread of
+    the stage. A flip-around carries the input, which may reach full scale."""
+    for radix, scale in itertools.product(RADIX_SPREAD, (1 - STEP_SPREAD, 1 + STEP_SPREAD)):
+        residues = ideal_residues(program, radix, STEP * scale)
+        for index, slot in enumerate(program.slots):
+            if slot.kind != "amplify":
+                continue
+            if abs(residues[index]) > RANGE:
+                raise ValueError(f"{program.name}: the residue leaves the range in half clock {index} at g = {radix}")
+            if not slot.forced and window_margin(slot.decision, residues[index - 1]) < MARGIN:
+                raise ValueError(f"{program.name}: d = {slot.decision:+d} in half clock {index} lies within {MARGIN * 1e3:.0f} mV "
+                                 f"of its window's edge at g = {radix}, D = {STEP * scale:.3f} V")
 
 
 def timing(slots, values, longer=None):
@@ -142,6 +218,9 @@ def subcircuits(text):
 def parent(netlist):
     """The MDAC's own definition where the cells' netlist lacks it: a drawn MDAC comes whole, flat."""
     defined = subcircuits(netlist)
+    missing = [cell for cell in CELLS if cell != "imacyc_mdac" and cell not in defined]
+    if missing:
+        raise converter.SimulationError(f"the cells' netlist lacks {', '.join(missing)}: list them in the bench's cell key")
     if "imacyc_mdac" in defined:
         return ""
     if not PARENT.exists():
@@ -149,21 +228,24 @@ def parent(netlist):
     found = re.search(r"(?ims)^\.subckt\s+imacyc_mdac\s.*?^\.ends\b[^\n]*\n", PARENT.read_text())
     if not found:
         raise converter.SimulationError(f"{PARENT} does not define imacyc_mdac")
-    missing = [cell for cell in CELLS if cell != "imacyc_mdac" and cell not in defined]
-    if missing:
-        raise converter.SimulationError(f"the cells' netlist lacks {', '.join(missing)}: list them in the bench's cell key")
     return found[0]
 
 
-def circuit(name, slots, edges, values, netlist):
-    vdd = values["vdd"]
+def circuit(name, program, slots, edges, values, netlist):
+    vdd, vcm = values["vdd"], values["vcm"]
     lines = [f"* imacyc MDAC settling, {name}", f'.include "{os.environ["SIGNOFF_HEADER"]}"',
              f'.include "{os.environ["SIGNOFF_NETLIST"]}"', parent(netlist),
              "* supplies and references, 50 Ohm and 20 pF at each pin", f"vdda vdda 0 {vdd}", "vpd pd 0 0"]
     for pin in ("vrefp", "vrefn", "vcm", "vcmi"):
         lines += [f"v{pin} {pin}_source 0 {values[pin]}", f"r{pin} {pin}_source {pin} 50", f"c{pin} {pin} 0 20p"]
 
-    lines += ["", "* MDAC, its bias, and the sub-ADC as its load",
+    lines += ["", "* input through the column lines, 5 kOhm and 1 pF"]
+    for side, sign in (("p", 1), ("n", -1)):
+        lines += [f"vin{side} in{side}_source 0 {vcm + sign * program.level / 2:.6g}", f"rcol{side} in{side}_source vin{side} 5k",
+                  f"ccol{side} vin{side} 0 1p"]
+
+    lines += ["", "* sampler, MDAC, its bias, and the sub-ADC as its load",
+              "xsampler vdda 0 vinp vinn vcm s sb cals calsb b1p b2p b1n b2n imacyc_sampler",
               "xbias vdda 0 pd ip1 ip2 in1 in2 imacyc_bias",
               "xmdac vdda 0 b1p b2p b1n b2n outp outn vrefp vrefn vcm vcmi pd rst rstb t12v t12x t3v t3x b1o b1ob b2o b2ob",
               "+ dup dupb dmid dmidb ddn ddnb p1 p1b p2 p2b ip1 ip2 in1 in2 imacyc_mdac",
@@ -197,13 +279,13 @@ def run(folder, name, text, output):
     return folder / output
 
 
-def starting_point(slots, edges, values, netlist, folder):
+def starting_point(program, values, netlist, folder):
     """The CMFB's bias reference, from an operating point of the reset state.
 
     The sense capacitors leave CMC floating at DC, so the transient starts from CMC held at the CMFB's reference
     and the outputs at VCM, which is the charge the refresh capacitors keep in steady state.
     """
-    text = circuit("operating point", slots, edges, values, netlist)
+    text = circuit("operating point", program, program.slots, timing(program.slots, values), values, netlist)
     path = run(folder, "op", "\n".join([text, "", ".control", "set num_threads=1", "op", "wrdata op.txt v(ip1)", ".endc", ".end", ""]), "op.txt")
     try:
         reference = float(numpy.loadtxt(path, ndmin=2)[0, 1])
@@ -214,12 +296,12 @@ def starting_point(slots, edges, values, netlist, folder):
     return reference
 
 
-def simulate(name, slots, edges, values, netlist, folder, reference):
-    text = circuit(name, slots, edges, values, netlist)
+def simulate(name, program, slots, edges, values, netlist, folder, reference):
+    text = circuit(name, program, slots, edges, values, netlist)
     probes = " ".join(PROBES)
     path = run(folder, name, "\n".join([text, "", f".ic v(xmdac.cmc)={reference:.6f} v(outp)={values['vcm']} v(outn)={values['vcm']}",
-                                       OPTIONS, f".tran 0.2n {edges[-1][1]:.6e}", ".control", "set num_threads=1", f"save {probes}", "run",
-                                       f"wrdata probes.txt {probes}", ".endc", ".end", ""]), "probes.txt")
+                                       OPTIONS, f".tran {PRINT_STEP:.3g} {edges[-1][1]:.6e} 0 {MAX_STEP:.3g}", ".control", "set num_threads=1",
+                                       f"save {probes}", "run", f"wrdata probes.txt {probes}", ".endc", ".end", ""]), "probes.txt")
     record = converter.read_waves(path, PROBES, f"run {name}")
     return record["time"], record["outp"] - record["outn"], record
 
@@ -239,84 +321,120 @@ def check_decisions(slots, edges, time, residue):
             continue
         before = waves.value_at(time, residue, edges[index][0])
         after = waves.value_at(time, residue, read_time(slot, edges[index]))
-        low, high = THRESHOLD
-        allowed = {1: before > low, 0: abs(before) < high, -1: before < -low}[slot.decision]
-        if not slot.forced and not allowed:
+        if not slot.forced and window_margin(slot.decision, before) < 0:
             raise converter.SimulationError(f"d = {slot.decision:+d} on a residue of {before:.3f} V at {edges[index][0] * 1e9:.0f} ns is no comparator's decision")
         if abs(after) > RANGE:
             raise converter.SimulationError(f"the residue left the range: {after:.3f} V at {edges[index][1] * 1e9:.0f} ns")
+
+
+def step_size(slot, edge, time, residue):
+    """How far a half clock moves the residue: start to reading for a flip-around or amplify, and for a hold the
+    largest distance from its reading over the phase."""
+    at = read_time(slot, edge)
+    if slot.phase == 2:
+        return abs(waves.value_at(time, residue, at) - waves.value_at(time, residue, edge[0]))
+    return waves.settling_error(time, residue, edge[0], at, waves.value_at(time, residue, at))
+
+
+def group(slot):
+    """Worst steps are taken for each kind of phase 2 and decision, and over every hold."""
+    if slot.kind in ("flip", "amplify") and slot.phase == 2:
+        return slot.kind, slot.decision
+    if slot.kind == "hold":
+        return "hold", None
+    return None
+
+
+def worst_steps(steps):
+    """{group: (program, half clock, size)} of the largest step in each group, from (program, half clock, group, size)."""
+    found = {}
+    for name, index, kind, size in steps:
+        if kind is None:
+            continue
+        if not numpy.isfinite(size) or size < 0:
+            raise waves.WaveError(f"the step of half clock {index} of {name} is {size}")
+        if kind not in found or size > found[kind][2]:
+            found[kind] = (name, index, size)
+    if not found:
+        raise waves.WaveError("no step to choose from")
+    return found
+
+
+def held_shifts(program, edges, time, residue):
+    """Held residue at the reading of each hold against the residue at the reading of the phase that made it."""
+    shift = {}
+    for index, slot in enumerate(program.slots):
+        made_by = program.slots[index - 1] if index else None
+        if slot.kind == "hold" and made_by and made_by.phase == 2 and made_by.kind in ("flip", "amplify"):
+            made = waves.value_at(time, residue, read_time(made_by, edges[index - 1]))
+            held = waves.value_at(time, residue, read_time(slot, edges[index]))
+            shift[f"{program.name}: hold {index} after {made_by.kind}" + ("" if made_by.decision is None else f" d={made_by.decision:+d}")] = abs(held - made)
+    return shift
 
 
 def main():
     values = converter.corner()
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/settle"))
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    slots = program()
-    edges = timing(slots, values)
-    reference = starting_point(slots, edges, values, netlist, folder)
-    time, residue, record = simulate("conversion", slots, edges, values, netlist, folder, reference)
-    check_decisions(slots, edges, time, residue)
+    plans = {program.name: program for program in programs(values["vrefp"] - values["vrefn"])}
+    for program in plans.values():
+        check_program(program)
+    reference = starting_point(next(iter(plans.values())), values, netlist, folder)
+
+    def conversion(program):
+        edges = timing(program.slots, values)
+        return edges, simulate(program.name.replace(" ", "_"), program, program.slots, edges, values, netlist, folder, reference)
+
+    with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
+        records = dict(zip(plans, pool.map(conversion, plans.values())))
 
     # Residue and common mode where each half clock is read. The CMFB takes the reset clocks to pull the common
     # mode in from the operating point, about 70 mV away at ss_hot.
-    print("half clock, kind, d, residue (V), output common mode (V)")
-    for index, (slot, edge) in enumerate(zip(slots, edges)):
-        if slot.lines & set(EARLY):
+    steps, shift = [], {}
+    print("program, half clock, kind, d, residue (V), output common mode (V)")
+    for name, program in plans.items():
+        edges, (time, residue, record) = records[name]
+        check_decisions(program.slots, edges, time, residue)
+        for index, (slot, edge) in enumerate(zip(program.slots, edges)):
+            if not slot.lines & set(EARLY):
+                continue
             at = read_time(slot, edge)
             common = (waves.value_at(time, record["outp"], at) + waves.value_at(time, record["outn"], at)) / 2
-            print(f"{index:3d} {slot.kind:8s} {'' if slot.decision is None else f'{slot.decision:+d}':3s} {waves.value_at(time, residue, at):+.5f} {common:.4f}")
-            if slot.kind != "reset" and abs(common - values["vcm"]) > 0.05:
-                raise converter.SimulationError(f"output common mode {common:.3f} V in half clock {index}: the OTA or its bias is not working")
+            print(f"{name:12s} {index:3d} {slot.kind:8s} {'' if slot.decision is None else f'{slot.decision:+d}':3s} {waves.value_at(time, residue, at):+.5f} {common:.4f}")
+            if slot.kind not in ("reset", "sample", "short") and abs(common - values["vcm"]) > 0.05:
+                raise converter.SimulationError(f"output common mode {common:.3f} V in half clock {index} of {name}: the OTA or its bias is not working")
+            steps.append((name, index, group(slot), step_size(slot, edge, time, residue)))
+        shift |= held_shifts(program, edges, time, residue)
+    chosen = worst_steps(steps)
 
-    # worst steps: the largest of each amplify kind and decision, and the hold that moves most
-    steps = {}
-    for index, slot in enumerate(slots):
-        if slot.kind not in ("flip", "amplify", "hold") or not slot.lines & set(EARLY):
-            continue
-        at = read_time(slot, edges[index])
-        if slot.phase == 2:
-            size = abs(waves.value_at(time, residue, at) - waves.value_at(time, residue, edges[index][0]))
-            group = (slot.kind, slot.decision)
-        else:
-            size = waves.settling_error(time, residue, edges[index][0], at, waves.value_at(time, residue, at))
-            group = ("hold", None)
-        if size > steps.get(group, (None, -1))[1]:
-            steps[group] = (index, size)
-    chosen = {index: size for index, size in steps.values()}
-
-    def long_run(index):
-        longer = timing(slots[:index + 1], values, longer=index)
-        return index, longer, simulate(f"long{index}", slots[:index + 1], longer, values, netlist, folder, reference)
+    def long_run(item):
+        name, index, size = item
+        program = plans[name]
+        longer = timing(program.slots[:index + 1], values, longer=index)
+        return item, longer, simulate(f"{name.replace(' ', '_')}_long{index}", program, program.slots[:index + 1], longer, values, netlist, folder, reference)
 
     amplify, hold = {}, {}
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        for index, longer, (long_time, long_residue, _) in pool.map(long_run, sorted(chosen)):
-            slot = slots[index]
+    with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
+        for (name, index, size), longer, (long_time, long_residue, _) in pool.map(long_run, sorted(chosen.values())):
+            edges, (time, residue, record) = records[name]
+            slot = plans[name].slots[index]
             parting = edges[index][0]
             apart = abs(waves.value_at(time, residue, parting) - waves.value_at(long_time, long_residue, parting))
             if apart > SAME_START:
-                raise converter.SimulationError(f"the runs of half clock {index} part {apart * 1e6:.1f} uV apart at {parting * 1e9:.1f} ns")
+                raise converter.SimulationError(f"the runs of half clock {index} of {name} part {apart * 1e6:.1f} uV apart at {parting * 1e9:.1f} ns")
             settled = read_time(slot, longer[index])
             final = waves.final_value(long_time, long_residue, settled - FLAT_SPAN, settled, FLAT)
             at = read_time(slot, edges[index])
-            name = f"{slot.kind} {index}" + ("" if slot.decision is None else f" d={slot.decision:+d}")
+            label = f"{name}: {slot.kind} {index}" + ("" if slot.decision is None else f" d={slot.decision:+d}")
             if slot.phase == 2:
                 start = phase_start(record, slot, edges[index], values["vdd"]) + AMPLIFY_AT
-                found = amplify[name] = waves.settling_error(time, residue, start, at, final)
+                found = amplify[label] = waves.settling_error(time, residue, start, at, final)
             else:
-                found = hold[name] = waves.settling_error(time, residue, at, at, final)
-            print(f"{name}: step {chosen[index] * 1e3:.1f} mV, final {final:+.6f} V, error {found * 1e3:.4f} mV")
+                found = hold[label] = waves.settling_error(time, residue, at, at, final)
+            print(f"{label}: step {size * 1e3:.1f} mV, final {final:+.6f} V, error {found * 1e3:.4f} mV")
 
-    # held residue against the residue that made it
-    shift = {}
-    for index, slot in enumerate(slots):
-        if slot.kind == "hold" and slots[index - 1].phase == 2 and slots[index - 1].kind in ("flip", "amplify"):
-            made = waves.value_at(time, residue, read_time(slots[index - 1], edges[index - 1]))
-            held = waves.value_at(time, residue, read_time(slot, edges[index]))
-            made_by = slots[index - 1]
-            shift[f"hold {index} after {made_by.kind}" + ("" if made_by.decision is None else f" d={made_by.decision:+d}")] = abs(held - made)
-    for name, value in shift.items():
-        print(f"{name}: shift {value * 1e3:.4f} mV")
+    for label, value in shift.items():
+        print(f"{label}: shift {value * 1e3:.4f} mV")
 
     worst_amplify, worst_hold = waves.worst(amplify), waves.worst(hold)
     worst_shift = waves.worst(shift)
