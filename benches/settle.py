@@ -33,11 +33,13 @@ FLAT = 30e-6
 FLAT_SPAN = 100e-9
 SAME_START = 10e-6          # both runs of a step must agree this closely where they part
 
-# At reltol = 1e-4 a held output drifted by 0.15 mV over a 400 ns phase at ss_cold, which is numerical charge
-# error on the floating summing nodes, not settling; at 1e-5 it moves by about 10 uV.
-OPTIONS = ".options klu reltol=1e-5"
+# Floating summing nodes gather numerical charge error with every time step. At reltol = 1e-5 and 0.2 ns steps a
+# long amplify crept by 85 uV over its 375 ns of extra phase at tt, so its final value was off and the amplify
+# error came out 0.35 mV against 0.44 mV at reltol = 1e-6. At 1e-6 the long phase stays within 1 uV, and 0.5 ns
+# steps keep the error 32 ns into the phase within 6 uV of 0.2 ns steps for about the same CPU time.
+OPTIONS = ".options klu reltol=1e-6"
 PRINT_STEP = 0.2e-9
-MAX_STEP = 0.2e-9
+MAX_STEP = 0.5e-9
 JOBS = 2
 
 LINES = ("rst", "t12v", "t12x", "t3v", "t3x", "b1o", "b2o", "dup", "dmid", "ddn", "p1", "p2", "s", "cals")
