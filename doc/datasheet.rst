@@ -15,7 +15,8 @@ and 1023. The code is then ``511.5 + sum(d_k * D(d_k) * g^-k) / LSB``, rounded a
 for each sign of each decision. In this release the solve runs in Python (``model/calibration.py``); the
 sequencer that will run it on chip is not built yet.
 
-All figures below come from the schematic netlists (the MDAC is not drawn yet) and name the run that made them.
+The MDAC is drawn, and every figure below that involves it comes from its extraction; the bias, comparators, taps,
+sampler and clock generator are still simulated from their schematics. Each figure names the run that made it.
 
 Pins
 ----

@@ -27,47 +27,30 @@ simulated from their schematics.
 
 ## Results
 
-Every figure here comes from one whole sign-off run, `signoff run signoff/imacyc.toml -j 8` at commit 77f8f28, on the schematic netlists of
-every block (nothing is drawn or extracted yet). At tt the three forced calibration conversions gave a radix of
-1.9482 and DAC steps of 759.0 mV (`levels`), and the coherent 32-point sine at 15/32 of the sample rate, weighted
-with the coefficients of its own calibration run, gave a SINAD of 58.35 dB, 9.40 effective bits (`sine`). The
-eight DC levels stay within 0.86 LSB of the end-point line at every corner, and inputs 50 mV beyond full scale clip
-to codes 0 and 1023. The table below is printed by `tools/results.py` from that run's report and
-`signoff/pending`; "open" rows stand in `signoff/pending` with their reasons.
+The MDAC is now drawn and every bench simulates its extraction, so the figures of the earlier schematic-only run no
+longer describe the design and have been taken out of this page. The figures below come from single-bench runs,
+`signoff sim signoff/imacyc.toml BENCH --corner C` (or `signoff/mdac.toml`), and from the benches that had finished
+in a whole `signoff run signoff/imacyc.toml -j 8` on a fresh clone of commit e7a7187; each names its bench. Rows not
+met, and parts not built yet, stand in `signoff/pending` with their reasons.
 
-| Row | What it judges | Figure (worst corner) | Verdict |
-|---|---|---|---|
-| enob | ENOB after calibration, near-Nyquist sine, model fed by block simulations (extracted once drawn) | - | open: not built yet |
-| settling | residue against its final value 32 ns into amplify, and at the end of the hold; worst step | 1.259 mV (at most 0.6) at ss_cold; 4 values from 0.04961 to 1.259, 2 outside | missed, open |
-| pm_differential | phase margin of the differential loop, worst of amplify, hold and flip-around, real loads | 79.5572 deg (at least 60) at ss_cold; 4 values from 79.557 to 83.257 | met |
-| pm_common_mode | phase margin of the common-mode loop, worst of amplify, hold and flip-around, real loads | 86.3811 deg (at least 60) at ss_cold; 4 values from 86.381 to 87.645 | met |
-| bias_startup | bias current within 1% of final after a supply ramp and after power-down release, worse of the two | 439.7313 ns (at most 500) at ss_cold; 4 values from 246.91 to 439.73 | met |
-| wake_code | first valid code after power-down release against the settled code | 0 LSB (at most 4) at tt; 4 values from 0 to 0 | met |
-| wake_time | time from power-down release to the first valid code | 1.833198 us (at most 2) at tt; 4 values from 1.8331 to 1.8332 | met |
-| powerdown_current | supply current of the analog blocks in power-down | 3.85887 uA (at most 2) at ff_hot | missed, open |
-| comparator_threshold | largest threshold error of either comparator before trim, mismatch run | 28.5196 mV (at most 60) at tt sample 22; 30 values from 4.4825 to 28.52 | met |
-| active_power | supply and reference power converting at 1 MS/s | 0.871985 mW (at most 2.2) at tt | met |
-| function_typical | coherent near-Nyquist sine on transistors, raw bits weighted with coefficients from a calibration run on the same transistors | 9.401 bit (at least 8.8) at tt | met |
-| function_corners | eight DC levels across full scale on transistors, weighted as in the sine run: largest deviation from the end-point line | 0.8571 LSB (at most 2) at tt; 4 values from 2.842e-14 to 0.8571 | met |
-| agreement | transistor raw bits weighted with the model's coefficients against the model's codes, eight DC levels | - | open: not built yet |
-| sequencer_bench | failed checks of the self-checking bench around the model | - | open: not built yet |
-| calibration_clocks | clocks from calibration start to coefficients held | - | open: not built yet |
-| reset_unknowns | outputs unknown after reset | - | open: not built yet |
-| flow_setup_slack | worst setup slack of the routed sequencer, slow and fast corners | - | open: not built yet |
-| flow_hold_slack | worst hold slack of the routed sequencer, slow and fast corners | - | open: not built yet |
-| flow_violations | routing, antenna and placement violations of the routed sequencer | - | open: not built yet |
-| ota_offset | OTA input-referred offset over mismatch; more leaves the forced calibration record no room | 7.67368 mV (at most 5) at tt sample 21; 30 values from 0.15022 to 7.6737, 3 outside | missed, open |
-| ota_saturation | smallest margin past saturation of any OTA device, outputs at VCM | 70.56 mV (at least 50) at ss_cold; 4 values from 70.56 to 142.2 | met |
-| switch_settling | error left after 32 ns by each switch into its capacitor, 0.8 V step | 0.0008 mV (at most 0.6) at ff_hot; 4 values from 0 to 0.0008 | met |
-| hold_shift | held residue at the fall of P1E against the residue at the fall of P2E, decision toggling | 2.669 mV (at most 0.3) at ff_hot; 4 values from 0.9517 to 2.669, 4 outside | missed, open |
-| sampling_path | C2 bottom plates against the input at the end of clock 0 | 1.132 mV (at most 5) at ss_hot; 4 values from 0.3739 to 1.132 | met |
-| flip_around | flip-around output against the input at the end of clock 1 | 0.7463 mV (at most 10) at ff_hot; 4 values from 0.5289 to 0.7463 | met |
-| forced_residue | r1 of the forced conversions against -D+ and +D- from calibration | 3.111 mV (at most 20) at ff_hot; 4 values from 0.06712 to 3.111 | met |
-| switch_phases | switch-line pulses outside their phases, and DAC pulses outside clocks 2 to 10 | 0 (at most 0) at tt; 4 values from 0 to 0 | met |
-| clip_low | code of an input 50 mV below full scale | 0 (at most 0) at tt; 4 values from 0 to 0 | met |
-| clip_high | code of an input 50 mV above full scale | 1023 (at least 1023) at tt; 4 values from 1023 to 1023 | met |
-| controller_bench | failed checks of the controller bench | 0 (at most 0) at tt | met |
-| controller_reset | controller outputs unknown after reset | 0 (at most 0) at tt | met |
+| Row | Figure (bench, corner) | Verdict |
+|---|---|---|
+| settling | 1.95 mV at ss_hot, 1.36 at ss_cold, 0.75 at tt, 0.34 at ff_hot, on the drawn MDAC (`settle`, whole run) | missed, open |
+| hold_shift | 2.1 to 4.2 mV, worst at ff_hot (`settle`, whole run) | missed, open |
+| pm_differential, pm_common_mode | at least 61.7 and 81.6 deg, ss_cold, flip-around and amplify (`loop`, extracted leaves) | met |
+| ota_gain_ends, ota_saturation_ends | at least 74.2 dB and 52.5 mV (`ota_op`, extracted OTA, ss_hot and ff_hot) | met |
+| ota_offset | 3.21 mV worst of 30 at tt, signed sigma 1.41 mV (`ota_offset`, extracted OTA) | met |
+| bias_startup | 357 ns at ss_cold, 257 ns at tt (`startup`, whole run) | met |
+| powerdown_current | 0.061 uA at ff_hot (`powerdown`, extracted MDAC); MDAC, clock generator and bias split out by the bench | met |
+| early_advance | 1.16 ns at ff_hot (`edges`) | met |
+| dac_one_hot | 0 ns at ff_hot (`onehot`) | met |
+| switch_gap, switch_gap_max, switch_overlaps | 1.11 ns at ff_hot; 3.28 ns at ss_cold and 2.92 ns at ss_hot; 0 (`phases`) | gap_max missed, open |
+| switch_settling | 0.0001 mV at ss_cold (`switches`, extracted stage) | met |
+| wake_code, wake_time | 1 LSB and 1.833 us at tt, four levels, on the schematic MDAC before it was drawn (`wake`) | met at tt |
+| function_corners and the levels rows | 0.71 LSB at tt, switch table clean once counted from clock 0, before the OTA's end-of-range resize (`levels`) | met at tt |
+| DRC, LVS, layout fault | zero errors in Magic and KLayout, four cells matched, C2-on-B1 fault caught by LVS (`signoff run signoff/mdac.toml`) | met |
+
+The model, the calibration sequencer, its flow and their rows are not built yet (see `signoff/pending`).
 
 ## Commands
 
@@ -86,15 +69,28 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 judged. `signoff/imacyc.toml` runs the benches at the corners of the specification, holds every figure to the locked
 limits in `signoff/imacyc.limits.toml`, and tries the planted start-up fault. `signoff/mdac.toml` judges the drawn
 MDAC alone: DRC in Magic and KLayout, LVS of each cell, its settling row from `signoff/mdac.limits.toml`, and the
-planted layout fault. Its last line is the verdict, and only `SIGNOFF PASS`
-means signed off. Items that are not met or not built yet are listed, with their reasons, in `signoff/pending`,
+planted layout fault. The last line of each run is its verdict, and only `SIGNOFF PASS` means signed off. Items that are not met or not built yet are listed, with their reasons, in `signoff/pending`,
 and while any stands there the verdict is `SIGNOFF OPEN`.
 
-The whole run above (`signoff run signoff/imacyc.toml -j 8` on 8 cores) took 2570 s of wall time and 18384 s of
-user CPU time (5.1 CPU hours, by `/usr/bin/time`). The longest benches are the sine (29 minutes of wall time) and
-the levels (21 to 22 minutes per corner); each whole-converter bench sets `minutes` to its measured time plus
-half. This is above the 30 minutes that CI aims at: the code benches run each ngspice job on one thread, and the
-whole-converter runs cost about 2 CPU minutes per simulated microsecond.
+### Run time
+
+Whole-converter runs use 2 ns steps and the options in `benches/fast.spice`. On a 4-conversion run at tt, on the
+schematics, that took 272 s of CPU against 476 s with the earlier 0.5 ns steps and xtrtol = 7, with every code
+unchanged against a run at reltol = 1e-4 (scratch runs, recorded in `doc/failures.rst`). The drawn MDAC then brought
+back most of that cost, because its extraction has a device for every finger (400 against 156 in the schematic).
+CPU time of single benches, measured with `/usr/bin/time` on `signoff sim` with the machine shared:
+
+| Bench | Corners | CPU per corner | Condition |
+|---|---|---|---|
+| levels | 4 | 1,705 s | tt, extracted MDAC, before the OTA's end-of-range resize |
+| wake | 4 | 928 s | tt, schematic MDAC before it was drawn |
+| settle | 4 (and 4 on the MDAC configuration) | 841 to 909 s | ss_cold and tt, extracted MDAC |
+| powerdown | ff_hot | 1,432 s | extracted MDAC |
+| phases | 4 | 241 to 254 s | extracted MDAC |
+| loop, ota_op, startup | 4 | under 1 minute each | extracted leaves |
+
+The whole sign-off is above the 30 minutes on 8 cores that CI aims at, and above 200 CPU minutes; the first whole run
+on the drawn MDAC had not finished when this page was written.
 
 ## Repository
 
