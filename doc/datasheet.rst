@@ -68,8 +68,9 @@ and the CMFB capacitors. The calibration coefficients live outside the analog bl
 Performance
 -----------
 
-From one whole sign-off run, ``signoff run signoff/imacyc.toml -j 8`` at commit 77f8f28, on the schematic netlists; each figure names its
-bench, and the worst corner over tt, ss_cold, ss_hot and ff_hot unless the row is stated at one corner.
+Figures from this release's runs on the drawn MDAC, each naming its bench and corner. The converter-level figures
+(sine, eight levels at every corner, wake at every corner, active power) were last taken on the schematic MDAC in
+the previous release and are not repeated here until a whole run on the extraction has finished.
 
 .. list-table::
    :header-rows: 1
@@ -83,54 +84,46 @@ bench, and the worst corner over tt, ss_cold, ss_hot and ff_hot unless the row i
      - 10 bit, 1 MS/s
      - 12 clocks of 12 MHz
      -
-   * - Effective bits, near-Nyquist sine after calibration
-     - 9.40 bit (SINAD 58.35 dB)
-     - tt, 32 points at 15/32 fs (``sine``)
-     - at least 8.8 bit
-   * - Deviation from the end-point line, eight DC levels
-     - 0.86 LSB
-     - worst of four corners, tt (``levels``)
-     - at most 2 LSB
-   * - Calibrated radix and DAC step
-     - 1.948 to 1.951, 758 to 760 mV
-     - four corners (``levels``)
-     -
-   * - Clipping 50 mV beyond full scale
-     - codes 0 and 1023
-     - four corners (``levels``)
-     -
-   * - Active power, supplies and references
-     - 0.87 mW
-     - tt, converting (``power``)
-     - at most 2.2 mW
-   * - Power-down current, analog supply
-     - 3.86 uA (open)
-     - ff_hot (``powerdown``)
-     - at most 2 uA
-   * - First valid code after power-down release
-     - 1.83 us, 0 LSB from the settled code
-     - four corners, PD released 1 ns after a rising edge (``wake``)
-     - at most 2 us, 4 LSB
-   * - Residue settling, amplify and hold
-     - 1.26 mV (open); tt 0.05 mV
-     - ss_cold, hold (``settle``)
+   * - Residue settling 32 ns into amplify, and at the end of the hold
+     - 1.95 mV (open); 0.34 mV at ff_hot
+     - ss_hot, forced d = +1 amplify, drawn MDAC (``settle``)
      - at most 0.6 mV
+   * - Held residue against the residue that made it
+     - 4.2 mV (open)
+     - ff_hot, drawn MDAC (``settle``)
+     - at most 0.3 mV (project row)
    * - Phase margin, differential and common-mode loops
-     - 79.6 and 86.4 deg
-     - ss_cold, worst phase (``loop``)
+     - 61.7 and 81.6 deg
+     - ss_cold, flip-around and amplify, extracted leaves (``loop``)
      - at least 60 deg
-   * - Bias start-up
-     - 440 ns
-     - ss_cold (``startup``)
-     - at most 500 ns
-   * - Comparator threshold error before trim
-     - 28.5 mV
-     - tt, worst of 30 mismatch samples (``comp``)
-     - at most 60 mV
+   * - OTA gain at the residue ends (outputs at 0.4 and 1.2 V)
+     - 74.2 dB
+     - ss_hot, extracted OTA (``ota_op``)
+     - at least 66 dB (project row)
    * - OTA input offset
-     - 7.7 mV (open)
-     - tt, worst of 30 mismatch samples (``ota_offset``)
+     - 3.21 mV, signed sigma 1.41 mV
+     - tt, worst of 30 mismatch samples, extracted OTA (``ota_offset``)
      - at most 5 mV (project row)
+   * - Bias start-up
+     - 357 ns
+     - ss_cold, supply ramp and PD release (``startup``)
+     - at most 500 ns
+   * - Power-down current, analog supply
+     - 0.061 uA
+     - ff_hot, entered from a running conversion, drawn MDAC (``powerdown``)
+     - at most 2 uA
+   * - Early advance at the MDAC
+     - 1.16 ns
+     - ff_hot (``edges``)
+     - at least 1 ns (project row)
+   * - Largest gap between switch phases
+     - 3.28 ns (open)
+     - ss_cold, each switch at its own threshold (``phases``)
+     - at most 2.5 ns (project row)
+   * - First valid code after power-down release
+     - 1.833 us, 1 LSB from the code of a converter that never powered down
+     - tt, four levels, schematic MDAC (``wake``)
+     - at most 2 us, 4 LSB
 
 The full list of rows, met and open, is in the README.
 
