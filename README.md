@@ -46,8 +46,11 @@ met, and parts not built yet, stand in `signoff/pending` with their reasons.
 | dac_one_hot | 0 ns at ff_hot (`onehot`) | met |
 | switch_gap, switch_gap_max, switch_overlaps | 1.11 ns at ff_hot; 3.28 ns at ss_cold and 2.92 ns at ss_hot; 0 (`phases`) | gap_max missed, open |
 | switch_settling | 0.0001 mV at ss_cold (`switches`, extracted stage) | met |
-| wake_code, wake_time | 1 LSB and 1.833 us at tt, four levels, on the schematic MDAC before it was drawn (`wake`) | met at tt |
-| function_corners and the levels rows | 0.71 LSB at tt, switch table clean once counted from clock 0, before the OTA's end-of-range resize (`levels`) | met at tt |
+| wake_code, wake_time | at most 1 LSB and 1.833 us at every corner, four levels (`wake`, whole run) | met |
+| function_corners | 1.57 LSB at tt, 0.57 to 1 LSB at the other corners (`levels`, whole run) | met |
+| sampling_path, flip_around, forced_residue, switch_phases | 1.83 mV, 4.96 mV, 8.46 mV, 0 (`levels`, whole run, worst corners) | met |
+| clip_low, clip_high | 0 everywhere; 1022 at ff_hot and ss_hot, 1023 at tt and ss_cold (`levels`, whole run) | clip_high missed, open |
+| active_power | 1.31 mW at tt (`power`, whole run) | met |
 | DRC, LVS, layout fault | zero errors in Magic and KLayout, four cells matched, C2-on-B1 fault caught by LVS (`signoff run signoff/mdac.toml`) | met |
 
 The model, the calibration sequencer, its flow and their rows are not built yet (see `signoff/pending`).
