@@ -51,6 +51,7 @@ met, and parts not built yet, stand in `signoff/pending` with their reasons.
 | sampling_path, flip_around, forced_residue, switch_phases | 1.83 mV, 4.96 mV, 8.46 mV, 0 (`levels`, whole run, worst corners) | met |
 | clip_low, clip_high | 0 everywhere; 1022 at ff_hot and ss_hot, 1023 at tt and ss_cold (`levels`, whole run) | clip_high missed, open |
 | active_power | 1.31 mW at tt (`power`, whole run) | met |
+| function_typical | 9.37 bit, SINAD 58.16 dB, 32-point sine at 15/32 fs, calibrated on the same transistors (`sine`, whole run, tt) | met |
 | DRC, LVS, layout fault | zero errors in Magic and KLayout, four cells matched, C2-on-B1 fault caught by LVS (`signoff run signoff/mdac.toml`) | met |
 
 The model, the calibration sequencer, its flow and their rows are not built yet (see `signoff/pending`).
