@@ -41,7 +41,6 @@ PD_CLOCKS = 6
 # The calibration and the conversions it weights run with the same options, so a systematic charge error
 # enters D+ and D- and is solved out.
 FAST = (ROOT / "benches" / "fast.spice").read_text()
-ACCURATE = ".options klu xtrtol=7"
 
 # Largest time step. Between clock edges nothing moves faster than the OTA's settling, and at every edge the
 # truncation error, not this bound, sets the step.
