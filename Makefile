@@ -8,9 +8,9 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RTL := rtl/imacyc_ctrl.sv
 COSIM := sim/imacyc_ctrl_cosim.sv
 
-.PHONY: all netlist rtl layout layout-plots sim test unit rtl-test signoff clean
+.PHONY: all netlist rtl layout extract layout-plots sim test unit rtl-test signoff clean
 
-all: netlist rtl layout
+all: netlist rtl layout extract
 
 # Schematics to SPICE
 # Every netlist is remade, because a parent depends on its children's symbols.
@@ -70,6 +70,16 @@ build/layout/imacyc_mdac.gds: build/layout/imacyc_stage.gds build/layout/imacyc_
 
 build/layout:
 	mkdir -p $@
+
+# Simulated netlists of the drawn cells for signoff/imacyc.toml: Magic's extraction through signoff extract (from
+# signoff/mdac.toml, which judges Magic's own), named after the schematics, with the parallel fingers of each device
+# written as one instance with m = fingers (tools/merge_fingers.py)
+extract: netlist layout
+	$(SIGNOFF) extract signoff/mdac.toml $(LAYOUT_CELLS) --to build/extracted
+	@for cell in $(LAYOUT_CELLS); do \
+	  $(PYTHON) tools/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
+	@echo "merged the fingers of $(words $(LAYOUT_CELLS)) extracted cells into build/merged"
 
 # Layout pictures for doc/plots
 layout-plots: layout

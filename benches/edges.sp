@@ -21,7 +21,11 @@ cvcmi vcmi 0 20p
 .param tc = {1/fclk}
 vclk clk_source 0 pulse(0 {vdd} 19.5n 1n 1n {0.5/fclk - 1n} {1/fclk})
 rclk clk_source clk 50
-vpd pd 0 0
+* The operating point converges only in power-down at ss_cold, with the bias off and CLK gated, so PD is
+* released at 30 ns; three clocks of run-in, which cover the bias start-up from PD, come before the clocks measured
+.param t0 = {20n + 3*tc}
+vpd pd 0 pwl(0 {vdd} 30n {vdd} 30.1n 0)
+vt0 t0_node 0 {t0}
 
 * mode lines through kit buffers, as the controller drives them: hold in P1, amplify in P2
 vhigh high 0 {vddd}
@@ -32,10 +36,10 @@ xblow low 0 0 vddd vddd lowline sky130_fd_sc_hd__buf_1
 
 * decisions change 1 ns before each rising edge, as a comparator's would: +1, 0, -1 and again
 * (UP = QP, DN = not QN)
-vqp qp_source 0 pwl(0 {vdd} {20n + tc - 1.1n} {vdd} {20n + tc - 0.9n} 0 {20n + 3*tc - 1.1n} 0 {20n + 3*tc - 0.9n} {vdd}
-+ {20n + 4*tc - 1.1n} {vdd} {20n + 4*tc - 0.9n} 0)
-vqn qn_source 0 pwl(0 {vdd} {20n + 2*tc - 1.1n} {vdd} {20n + 2*tc - 0.9n} 0 {20n + 3*tc - 1.1n} 0 {20n + 3*tc - 0.9n} {vdd}
-+ {20n + 5*tc - 1.1n} {vdd} {20n + 5*tc - 0.9n} 0)
+vqp qp_source 0 pwl(0 {vdd} {t0 + tc - 1.1n} {vdd} {t0 + tc - 0.9n} 0 {t0 + 3*tc - 1.1n} 0 {t0 + 3*tc - 0.9n} {vdd}
++ {t0 + 4*tc - 1.1n} {vdd} {t0 + 4*tc - 0.9n} 0)
+vqn qn_source 0 pwl(0 {vdd} {t0 + 2*tc - 1.1n} {vdd} {t0 + 2*tc - 0.9n} 0 {t0 + 3*tc - 1.1n} 0 {t0 + 3*tc - 0.9n} {vdd}
++ {t0 + 5*tc - 1.1n} {vdd} {t0 + 5*tc - 0.9n} 0)
 xbqp qp_source 0 0 vdda vdda qp sky130_fd_sc_hd__buf_1
 xbqn qn_source 0 0 vdda vdda qn sky130_fd_sc_hd__buf_1
 
@@ -58,15 +62,16 @@ vtc tc_node 0 {tc}
 vvdd vdd_node 0 {vdd}
 
 .option klu
-.tran 20p {20n + 6.2/fclk} 0 0.1n
+.tran 20p {t0 + 6.2/fclk} 0 0.1n
 
 .control
 set num_threads=1
 save t12v t12x t3v t3x b1o b1ob b2o b2ob dup dupb dmid dmidb ddn ddnb p1 p2 xmdac.xstage.t12xe xmdac.xstage.t3xe
-+ tc_node vdd_node
++ tc_node t0_node vdd_node
 run
 linearize
 let tc = v(tc_node)[0]
+let t0 = v(t0_node)[0]
 let vdd = v(vdd_node)[0]
 let h = 20e-12
 let th = vdd/2
@@ -81,9 +86,9 @@ while n le 5
   foreach half 1 2
     * half 1 ends P2 at the rising edge, half 2 ends P1 at the falling edge
     if $half = 1
-      let tedge = 20e-9 + n*tc
+      let tedge = t0 + n*tc
     else
-      let tedge = 20e-9 + n*tc + tc/2
+      let tedge = t0 + n*tc + tc/2
     end
     let a = floor((tedge - 10e-9)/h)
     let b = floor((tedge + 8e-9)/h)

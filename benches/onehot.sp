@@ -21,7 +21,11 @@ cvcmi vcmi 0 20p
 .param tc = {1/fclk}
 vclk clk_source 0 pulse(0 {vdd} 19.5n 1n 1n {0.5/fclk - 1n} {1/fclk})
 rclk clk_source clk 50
-vpd pd 0 0
+* The operating point converges only in power-down at ss_cold, with the bias off and CLK gated, so PD is
+* released at 30 ns; three clocks of run-in, which cover the bias start-up from PD, come before the clocks measured
+.param t0 = {20n + 3*tc}
+vpd pd 0 pwl(0 {vdd} 30n {vdd} 30.1n 0)
+vt0 t0_node 0 {t0}
 
 * mode lines through kit buffers, as the controller drives them: hold in P1, amplify in P2
 vhigh high 0 {vddd}
@@ -31,14 +35,17 @@ xbamp high 0 0 vddd vddd amp2 sky130_fd_sc_hd__buf_1
 xblow low 0 0 vddd vddd lowline sky130_fd_sc_hd__buf_1
 
 * A comparator output stuck between levels: QP steps through 0.40 to 0.60 of VDD, one clock per level,
-* with QN high; then QN does the same with QP low. Each level is set 1 ns before a rising edge.
-.param t1 = {20n + tc - 1n}
+* with QN high; then QN does the same with QP low. Each level is set 1 ns before a rising edge. A clean
+* decision of each sign follows, so that every DAC line is seen to switch.
+.param t1 = {t0 + tc - 1n}
 vqp qp_source 0 pwl(0 0 {t1} 0 {t1 + 0.1n} {0.40*vdd} {t1 + tc} {0.40*vdd} {t1 + tc + 0.1n} {0.45*vdd}
 + {t1 + 2*tc} {0.45*vdd} {t1 + 2*tc + 0.1n} {0.50*vdd} {t1 + 3*tc} {0.50*vdd} {t1 + 3*tc + 0.1n} {0.55*vdd}
-+ {t1 + 4*tc} {0.55*vdd} {t1 + 4*tc + 0.1n} {0.60*vdd} {t1 + 5*tc} {0.60*vdd} {t1 + 5*tc + 0.1n} 0)
++ {t1 + 4*tc} {0.55*vdd} {t1 + 4*tc + 0.1n} {0.60*vdd} {t1 + 5*tc} {0.60*vdd} {t1 + 5*tc + 0.1n} 0
++ {t1 + 10*tc} 0 {t1 + 10*tc + 0.1n} {vdd} {t1 + 11*tc} {vdd} {t1 + 11*tc + 0.1n} 0)
 vqn qn_source 0 pwl(0 {vdd} {t1 + 5*tc} {vdd} {t1 + 5*tc + 0.1n} {0.40*vdd} {t1 + 6*tc} {0.40*vdd} {t1 + 6*tc + 0.1n} {0.45*vdd}
 + {t1 + 7*tc} {0.45*vdd} {t1 + 7*tc + 0.1n} {0.50*vdd} {t1 + 8*tc} {0.50*vdd} {t1 + 8*tc + 0.1n} {0.55*vdd}
-+ {t1 + 9*tc} {0.55*vdd} {t1 + 9*tc + 0.1n} {0.60*vdd} {t1 + 10*tc} {0.60*vdd} {t1 + 10*tc + 0.1n} {vdd})
++ {t1 + 9*tc} {0.55*vdd} {t1 + 9*tc + 0.1n} {0.60*vdd} {t1 + 10*tc} {0.60*vdd} {t1 + 10*tc + 0.1n} {vdd}
++ {t1 + 11*tc} {vdd} {t1 + 11*tc + 0.1n} 0 {t1 + 12*tc} 0 {t1 + 12*tc + 0.1n} {vdd})
 rqp qp_source qp 1k
 rqn qn_source qn 1k
 
@@ -60,7 +67,7 @@ cplates4 b2n 0 20f
 vvdd vdd_node 0 {vdd}
 
 .option klu
-.tran 20p {20n + 11.5/fclk} 0 0.1n
+.tran 20p {t0 + 13.5/fclk} 0 0.5n
 
 .control
 set num_threads=1
