@@ -71,11 +71,10 @@ build/layout/imacyc_mdac.gds: build/layout/imacyc_stage.gds build/layout/imacyc_
 build/layout:
 	mkdir -p $@
 
-# Simulated netlists of the drawn cells for signoff/imacyc.toml: Magic's extraction through signoff extract (from
-# signoff/mdac.toml, which judges Magic's own), named after the schematics, with the parallel fingers of each device
-# written as one instance with m = fingers (tools/merge_fingers.py)
+# Simulated netlists of the drawn cells: Magic's extraction through signoff extract, named after the schematics,
+# with the parallel fingers of each device written as one instance with m = fingers (tools/merge_fingers.py)
 extract: netlist layout
-	$(SIGNOFF) extract signoff/mdac.toml $(LAYOUT_CELLS) --to build/extracted
+	$(SIGNOFF) extract layout/extract.toml $(LAYOUT_CELLS) --to build/extracted
 	@for cell in $(LAYOUT_CELLS); do \
 	  $(PYTHON) tools/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done

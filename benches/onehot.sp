@@ -67,6 +67,7 @@ cplates4 b2n 0 20f
 vvdd vdd_node 0 {vdd}
 
 .option klu
+.options reltol=1e-3
 .tran 20p {t0 + 13.5/fclk} 0 0.5n
 
 .control
