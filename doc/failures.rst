@@ -159,6 +159,37 @@ Half the whole-converter time spent between edges
    their CPU times carry some spread. ``levels`` at ss_cold with the new options calibrated to g = 1.9479 and put every
    level within 1 LSB of the end-point line.
 
+Operating point lost in the edge benches at ss_cold
+   The ``edges`` and ``onehot`` decks started with PD low, so ngspice had to find the operating point of the clock
+   generator, the bias and the drawn MDAC together. At ss_cold every gmin and source stepping failed and ngspice fell
+   back to a transient operating point: ``edges`` did not finish within its 30 minutes in a whole run, and
+   ``onehot`` reported a DAC line that never switched (1000 ns) at ss_cold and one more corner. Both decks now start
+   in power-down, as the converter benches do, release PD at 30 ns and measure after three clocks of run-in; onehot
+   ends with a clean decision of each sign, so that every DAC line is seen to switch. ``edges`` at ss_cold then gave
+   1.78 ns and ``onehot`` 0 ns at ss_cold and ss_hot.
+
+Extraction simulated finger by finger
+   Magic writes one device for each gate finger, so the drawn MDAC came to 483 devices where its schematic has 156,
+   and the OTA alone to 351. The simulated netlists now come from ``make extract``: Magic's extraction (through
+   ``signoff extract``, which names the nets after the schematic) with each set of parallel fingers written as one
+   instance with m = fingers and the same total diffusion (``tools/merge_fingers.py``). Signoff still matches the
+   merged netlist against the schematic and against Magic's capacitance. On ``settle`` at tt the CPU time fell from
+   909 s to 502 s, with the amplify error at 0.763 mV against 0.75 mV before and the held-residue shift unchanged at
+   3.32 mV. A whole-converter run gained less (a scratch copy of the 2 us ``phases`` run at tt took 200 s against
+   249 s), because the clock generator and the controller's bridges hold about 800 of the converter's 1,070
+   transistors.
+
+Code 1022 for an input past full scale
+   ``levels`` on the drawn MDAC gave code 1022 for +0.85 V at ff_hot and ss_hot. Short converter runs of the
+   calibration and that one conversion, with probes, showed the raw word all +1 at ff_hot, ss_hot and tt: the
+   residues run up to 1.55 to 1.84 V differential, twice the fixed point D+/(g - 1), and every decision stays +1, so
+   neither the OTA's range nor the comparators were the cause. The code formula was. With the scale set by the mean
+   of D+ and D-, the all +1 word reaches 1023 only while the calibrated D+ is within 0.074% of that mean, and with
+   one forced conversion per group the solved ratio D-/D+ came out 1.00215 at ff_hot against 0.99987 from the forced
+   residues, which left the word at 1022.83 before rounding. At tt the all -1 word sat at 0.94, 0.06 LSB from
+   code 1. The scale is now set by the smaller step, (g - 1) * 0.8 V, so both saturated words reach 0 and 1023 for
+   any ratio, at a cost of at most 0.2% of gain.
+
 Wake figure hidden by its own reference
    The wake bench compared the first code after a release with the third code of the same wake, weighted with
    design coefficients at one level, so a drift common to the three conversions cancelled. It now compares each

@@ -2,7 +2,9 @@
 
 With the input shorted, each group forces d1 to +1, 0 or -1 and lets the back end convert the residue. The three
 groups must give the same input, which fixes the radix g and the ratio of the DAC steps D-/D+. Their common scale is
-set by convention, (D+ + D-)/2 = (g - 1) * FULL_SCALE, so that plus and minus full scale map near codes 0 and 1023.
+set by convention: the smaller step is (g - 1) * FULL_SCALE. Plus and minus full scale then map near codes 0 and 1023,
+and a word of all +1 or all -1 decisions reaches 1023 or 0 whatever the ratio. With the mean of the two steps as the
+scale, a ratio that one forced conversion per group put 0.1% off made the all +1 word code 1022.
 """
 
 import dataclasses
@@ -126,8 +128,8 @@ def solve(records):
     # Ratio D-/D+ by least squares over both equations, then the scale
     a1, a2, b1, b2 = _equations(groups, gain)
     ratio = (a1 * a2 + b1 * b2) / (a2 * a2 + b2 * b2)
-    step_up = 2 * (gain - 1) * FULL_SCALE / (1 + ratio)
-    step_down = ratio * step_up
+    smaller = (gain - 1) * FULL_SCALE
+    step_up, step_down = (smaller, ratio * smaller) if ratio >= 1 else (smaller / ratio, smaller)
     zero_up, zero_down = groups[0].weighted(gain)
     offset = (step_up * zero_up - step_down * zero_down) / gain
     return Calibration(gain, step_up, step_down, offset)

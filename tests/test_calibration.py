@@ -73,6 +73,15 @@ class KnownAnswers(unittest.TestCase):
     def test_200_minus(self):
         self.check(2.00, -0.01)
 
+    def test_saturated_words_reach_the_end_codes(self):
+        # Unequal steps either way round; a mean-step scale gave codes 4 and 1020 here
+        for asymmetry in (+0.01, -0.01):
+            with self.subTest(asymmetry=asymmetry):
+                found = calibration.solve(records(nominal(1.95, asymmetry), 0.002, seed=7))
+                self.assertEqual(found.code(raw.encode([1] * 10)), 1023)
+                self.assertEqual(found.code(raw.encode([-1] * 10)), 0)
+                self.assertAlmostEqual(min(found.step_up, found.step_down), 0.95 * calibration.FULL_SCALE, delta=1e-3)
+
     def test_swapped_steps(self):
         stage = nominal(1.95, asymmetry=-4e-3)
         found = calibration.solve(records(stage, 0.002, seed=5))

@@ -10,6 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 VDD = 1.8
 TC = 1 / 12e6
 NS = 1e-9
+T0 = 20 * NS + 3 * TC     # first clock measured, after the decks' run-in from power-down
 
 
 def control(deck):
@@ -27,7 +28,7 @@ def pwl(name, points):
 
 def run(deck, sources, stop):
     """Figures the deck's control block prints for sources in place of its circuit."""
-    lines = [f"* test of {deck}", *sources, f"vtc tc_node 0 {TC}", f"vvdd vdd_node 0 {VDD}"]
+    lines = [f"* test of {deck}", *sources, f"vtc tc_node 0 {TC}", f"vt0 t0_node 0 {T0}", f"vvdd vdd_node 0 {VDD}"]
     lines += [f"r{index} {node} 0 1meg" for index, node in enumerate(sorted({s.split()[1] for s in sources}))]
     lines += [control(deck).replace("{stop}", f"{stop:.6g}"), ".end"]
     with tempfile.TemporaryDirectory() as folder:
@@ -49,12 +50,12 @@ def line(edges, high_at_start):
 
 
 class Edges(unittest.TestCase):
-    stop = 20 * NS + 6.2 * TC
+    stop = T0 + 6.2 * TC
 
     def sources(self, early, late):
         """Every phase end of clocks 3 to 5: the early lines fall `early` after the CLK edge, the late ones `late`."""
-        ends_p2 = [20 * NS + n * TC for n in (3, 4, 5)]
-        ends_p1 = [20 * NS + n * TC + TC / 2 for n in (3, 4, 5)]
+        ends_p2 = [T0 + n * TC for n in (3, 4, 5)]
+        ends_p1 = [T0 + n * TC + TC / 2 for n in (3, 4, 5)]
         t12xe = line(sorted([t + early for t in ends_p2] + [t - TC / 2 + 2 * NS for t in ends_p2]), False)
         t3xe = line(sorted([t + early for t in ends_p1] + [t - TC / 2 + 2 * NS for t in ends_p1]), False)
         late_edges = sorted([t + late for t in ends_p1 + ends_p2] + [t + late + 2 * NS for t in ends_p1 + ends_p2])
@@ -87,7 +88,7 @@ class Edges(unittest.TestCase):
 
 
 class OneHot(unittest.TestCase):
-    stop = 20 * NS + 11.5 * TC
+    stop = T0 + 13.5 * TC
 
     def sources(self, overlap):
         """DUP, DMID and DDN high once each for 20 ns; DMID starts `overlap` before DUP ends."""
