@@ -2,18 +2,19 @@ imacyc power-down: analog supply current by block, entered from a running conver
 .include build/xschem/imacyc_mdac.spice
 .include spice/imacyc_logic.spice
 
-* The assembly's wiring as in spice/imacyc.spice, with each block's VDDA through its own
-* zero-volt sense source. It must follow that file whenever a block's ports change.
+* The assembly's wiring as in spice/imacyc.spice, with each block's VDDA from a source of its own, so that
+* its current is read alone. It must follow that file whenever a block's ports change. Zero-volt sense sources
+* in series with VDDA slowed the run about eightfold.
 .subckt imacyc VDDA VDDD VSS VINP VINN VREFP VREFN VCM VCMI CLK RST_N PD SHORT FORCE FUP FDN
 + RAW19 RAW18 RAW17 RAW16 RAW15 RAW14 RAW13 RAW12 RAW11 RAW10
 + RAW9 RAW8 RAW7 RAW6 RAW5 RAW4 RAW3 RAW2 RAW1 RAW0 VALID
-vsense_bias VDDA vdda_bias 0
-vsense_sampler VDDA vdda_sampler 0
-vsense_mdac VDDA vdda_mdac 0
-vsense_ladder VDDA vdda_ladder 0
-vsense_compp VDDA vdda_compp 0
-vsense_compn VDDA vdda_compn 0
-vsense_clkgen VDDA vdda_clkgen 0
+vsupply_bias vdda_bias VSS {vdd}
+vsupply_sampler vdda_sampler VSS {vdd}
+vsupply_mdac vdda_mdac VSS {vdd}
+vsupply_ladder vdda_ladder VSS {vdd}
+vsupply_compp vdda_compp VSS {vdd}
+vsupply_compn vdda_compn VSS {vdd}
+vsupply_clkgen vdda_clkgen VSS {vdd}
 xbias vdda_bias VSS PD IP1 IP2 IN1 IN2 imacyc_bias
 xsampler vdda_sampler VSS VINP VINN VCM S SB CALS CALSB B1P B2P B1N B2N imacyc_sampler
 xmdac vdda_mdac VSS B1P B2P B1N B2N OUTP OUTN VREFP VREFN VCM VCMI PD RST RSTB T12V T12X T3V T3X
@@ -48,8 +49,8 @@ vinn inn_source 0 {vcm - 0.15}
 .tran 2n 2u
 .control
 set num_threads=1
-save vdda#branch vddd#branch v.xdut.vsense_bias#branch v.xdut.vsense_sampler#branch v.xdut.vsense_mdac#branch
-+ v.xdut.vsense_ladder#branch v.xdut.vsense_compp#branch v.xdut.vsense_compn#branch v.xdut.vsense_clkgen#branch xdut.p2
+save vdda#branch vddd#branch v.xdut.vsupply_bias#branch v.xdut.vsupply_sampler#branch v.xdut.vsupply_mdac#branch
++ v.xdut.vsupply_ladder#branch v.xdut.vsupply_compp#branch v.xdut.vsupply_compn#branch v.xdut.vsupply_clkgen#branch xdut.p2
 run
 
 * the converter must have been running before PD
@@ -57,28 +58,28 @@ meas tran p2_high max v(xdut.p2) from=900n to=1070n
 meas tran p2_low min v(xdut.p2) from=900n to=1070n
 meas tran vdda_current avg i(vdda) from=1.6u to=2u
 meas tran vddd_current avg i(vddd) from=1.6u to=2u
-meas tran bias_current avg i(v.xdut.vsense_bias) from=1.6u to=2u
-meas tran sampler_current avg i(v.xdut.vsense_sampler) from=1.6u to=2u
-meas tran mdac_current avg i(v.xdut.vsense_mdac) from=1.6u to=2u
-meas tran ladder_current avg i(v.xdut.vsense_ladder) from=1.6u to=2u
-meas tran compp_current avg i(v.xdut.vsense_compp) from=1.6u to=2u
-meas tran compn_current avg i(v.xdut.vsense_compn) from=1.6u to=2u
-meas tran clkgen_current avg i(v.xdut.vsense_clkgen) from=1.6u to=2u
-let analog_ua = -vdda_current * 1e6
+meas tran bias_current avg i(v.xdut.vsupply_bias) from=1.6u to=2u
+meas tran sampler_current avg i(v.xdut.vsupply_sampler) from=1.6u to=2u
+meas tran mdac_current avg i(v.xdut.vsupply_mdac) from=1.6u to=2u
+meas tran ladder_current avg i(v.xdut.vsupply_ladder) from=1.6u to=2u
+meas tran compp_current avg i(v.xdut.vsupply_compp) from=1.6u to=2u
+meas tran compn_current avg i(v.xdut.vsupply_compn) from=1.6u to=2u
+meas tran clkgen_current avg i(v.xdut.vsupply_clkgen) from=1.6u to=2u
 let logic_ua = -vddd_current * 1e6
-let bias_ua = bias_current * 1e6
-let sampler_ua = sampler_current * 1e6
-let mdac_ua = mdac_current * 1e6
-let ladder_ua = ladder_current * 1e6
-let comparators_ua = (compp_current + compn_current) * 1e6
-let clkgen_ua = clkgen_current * 1e6
-let split_ua = bias_ua + sampler_ua + mdac_ua + ladder_ua + comparators_ua + clkgen_ua
+let bias_ua = -bias_current * 1e6
+let sampler_ua = -sampler_current * 1e6
+let mdac_ua = -mdac_current * 1e6
+let ladder_ua = -ladder_current * 1e6
+let comparators_ua = -(compp_current + compn_current) * 1e6
+let clkgen_ua = -clkgen_current * 1e6
+let analog_ua = bias_ua + sampler_ua + mdac_ua + ladder_ua + comparators_ua + clkgen_ua
 if p2_high - p2_low lt 0.5
   echo "the clock generator was not running before PD"
   let analog_ua = 1e3
 end
-if abs(split_ua - analog_ua) gt 0.01*abs(analog_ua) + 1e-3
-  echo "the blocks' currents do not add up to the supply's"
+* every analog block must be on its own source; the pin's VDDA feeds nothing
+if abs(vdda_current) gt 1e-12
+  echo "a block still draws from VDDA"
   let analog_ua = 1e3
 end
 print analog_ua logic_ua bias_ua sampler_ua mdac_ua ladder_ua comparators_ua clkgen_ua
