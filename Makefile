@@ -8,7 +8,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RTL := rtl/imacyc_ctrl.sv
 COSIM := sim/imacyc_ctrl_cosim.sv
 
-.PHONY: all netlist rtl layout extract layout-plots sim test unit rtl-test signoff clean
+.PHONY: all netlist rtl layout extract layout-plots sim test unit rtl-test signoff clean crossed crossed-runs FORCE
 
 all: netlist rtl layout extract
 
@@ -84,3 +84,33 @@ extract: netlist layout
 # Layout pictures for doc/plots
 layout-plots: layout
 	klayout -b -r tools/layout_plot.py -rd cells="$(LAYOUT_CELLS)"
+
+# Block benches at the crossed corners of benches/crossed.toml, outside CI
+# The short benches run two at a time. settle runs alone and last, because it runs two simulations of its own and
+# takes 10 to 15 CPU minutes a corner. The comparator runs once without mismatch (--samples 0), because its row is a
+# 30-sample mismatch run.
+CROSSED_CORNERS := ss_cold_high ff_hot_low ff_cold ss_cold_rclow ff_hot_rchigh sf_typ fs_typ
+CROSSED_BENCHES := startup loop ota_op switches comp edges onehot
+CROSSED_FLAGS_comp := --samples 0
+CROSSED_BLOCK_LOGS := $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CORNERS),build/crossed/$(bench)/$(corner).log))
+CROSSED_SETTLE_LOGS := $(foreach corner,$(CROSSED_CORNERS),build/crossed/settle/$(corner).log)
+
+crossed: crossed-runs
+	@for log in $(CROSSED_BLOCK_LOGS) $(CROSSED_SETTLE_LOGS); do \
+	  echo "== $$log, $$(tail -1 $${log%.log}.cpu) s CPU"; grep -E "^row |^rc " $$log; \
+	done
+	@for corner in $(CROSSED_CORNERS); do \
+	  grep -H "^threshold_error_mv" build/crossed/comp/$$corner/spec/comp/$$corner/run.log; \
+	done
+	@! grep -l -E "^row .*missed|^rc [1-9]" $(CROSSED_BLOCK_LOGS) $(CROSSED_SETTLE_LOGS)
+
+crossed-runs: all
+	@$(MAKE) -s -k -j 2 $(CROSSED_BLOCK_LOGS)
+	@$(MAKE) -s -k -j 1 $(CROSSED_SETTLE_LOGS)
+
+build/crossed/%.log: FORCE
+	@mkdir -p $(@D)
+	@/usr/bin/time -f %U -o build/crossed/$*.cpu $(SIGNOFF) sim benches/crossed.toml $(*D) --corner $(*F) -j 1 \
+	  --out build/crossed/$* $(CROSSED_FLAGS_$(*D)) >$@ 2>&1; echo "rc $$?" >>$@
+
+FORCE:
