@@ -10,8 +10,9 @@ comparator threshold error of up to about 200 mV costs nothing.
 
 The radix and the two DAC steps are measured, not trimmed. With the input shorted to VCM, the converter runs three
 conversions with d1 forced to +1, 0 and -1. The three must describe the same input, which fixes g (bisection over
-1.90 to 2.05) and D-/D+ (a linear solve); the common scale is set so that plus and minus full scale land on codes 0
-and 1023. The code is then ``511.5 + sum(d_k * D(d_k) * g^-k) / LSB``, rounded and clipped, with a separate weight
+1.90 to 2.05) and D-/D+ (a linear solve). The common scale sets the smaller step to (g - 1) times full scale, so
+that plus and minus full scale land on codes 0 and 1023 and a word of all +1 or all -1 decisions reaches the end
+code whatever the ratio. The code is then ``511.5 + sum(d_k * D(d_k) * g^-k) / LSB``, rounded and clipped, with a separate weight
 for each sign of each decision. In this release the solve runs in Python (``model/calibration.py``); the
 sequencer that will run it on chip is not built yet.
 
@@ -126,6 +127,58 @@ the previous release and are not repeated here until a whole run on the extracti
      - at most 2 us, 4 LSB
 
 The full list of rows, met and open, is in the README.
+
+Crossed corners
+---------------
+
+The sign-off corners pair slow silicon with low supply and fast silicon with high supply. ``make crossed`` runs the
+block benches once more, outside CI, at the other combinations the supply and temperature ranges allow, with the
+passives against the transistors and at the skewed processes (``benches/crossed.toml``; drawn OTA, CMFB, stage and
+MDAC from their extraction). Start-up (at most 313 ns), both phase margins (at least 62.2 and 81.6 deg), the switches'
+settling and the one-hot DAC decode hold at all seven. Two rows that hold at the sign-off corners are missed, and
+settling and the held-residue shift are missed as at the sign-off corners. These are open items in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Crossing
+     - OTA at the residue ends (``ota_op``)
+     - Early advance (``edges``)
+     - Settling, held-residue shift (``settle``)
+   * - ss, 1.98 V, -20 C
+     - 57.6 mV, 89.1 dB
+     - 0.92 ns, missed
+     - 0.98 mV, 2.76 mV
+   * - ff, 1.62 V, 85 C
+     - 10.3 mV, 65.3 dB, missed
+     - 1.72 ns
+     - 1.13 mV, 3.84 mV
+   * - ff, 1.98 V, -20 C
+     - 76.8 mV, 89.0 dB
+     - 1.04 ns
+     - 0.16 mV, 3.92 mV
+   * - ss, res and cap low, 1.62 V, -20 C
+     - 69.6 mV, 81.6 dB
+     - 1.42 ns
+     - 0.89 mV, 4.36 mV
+   * - ff, res and cap high, 1.98 V, 85 C
+     - 91.3 mV, 86.1 dB
+     - 1.16 ns
+     - 0.55 mV, 2.44 mV
+   * - sf, 1.8 V, 27 C
+     - 74.9 mV, 86.4 dB
+     - 1.74 ns
+     - 0.78 mV, 2.99 mV
+   * - fs, 1.8 V, 27 C
+     - 83.5 mV, 85.6 dB
+     - 1.46 ns
+     - 0.66 mV, 3.69 mV
+
+At ff, 1.62 V and 85 C the PMOS output cascode keeps only 11 mV of its Vds above saturation with an output at
+1.19 V, while the current source below it has 110 mV spare, so the cascode bias has to move. At ss, 1.98 V and -20 C
+the early path slows more than the long-channel delay cells of the late chain. The whole list took 10,549 s of CPU.
 
 Area
 ----
