@@ -172,8 +172,13 @@ Extraction simulated finger by finger
    Magic writes one device for each gate finger, so the drawn MDAC came to 483 devices where its schematic has 156,
    and the OTA alone to 351. The simulated netlists now come from ``make extract``: Magic's extraction (through
    ``signoff extract``, which names the nets after the schematic) with each set of parallel fingers written as one
-   instance with m = fingers and the same total diffusion (``tools/merge_fingers.py``). Signoff still matches the
-   merged netlist against the schematic and against Magic's capacitance. On ``settle`` at tt the CPU time fell from
+   instance of the whole width with nf = fingers and the same total diffusion, as the schematic writes it
+   (``tools/merge_fingers.py``). Signoff still matches the merged netlist against the schematic and against Magic's
+   capacitance. The first version wrote m = fingers, and a whole run then gave an OTA offset of 11.1 mV, 12 of 30
+   samples above 5 mV: the kit's mismatch scales with 1/sqrt(l * w * mult) of an instance, so the 48-finger input
+   pair drew the mismatch of a single 10/0.5 finger. With the whole width the same bench gave 2.37 mV worst and a
+   signed sigma of 1.05 mV (3.21 mV and 1.41 mV finger by finger, a different draw of the same statistics); MIM
+   units merged with m carry mult as well. On ``settle`` at tt the CPU time fell from
    909 s to 502 s, with the amplify error at 0.763 mV against 0.75 mV before and the held-residue shift unchanged at
    3.32 mV. A whole-converter run gained less (a scratch copy of the 2 us ``phases`` run at tt took 200 s against
    249 s), because the clock generator and the controller's bridges hold about 800 of the converter's 1,070

@@ -30,13 +30,14 @@ class Merge(unittest.TestCase):
         words = found[0]
         self.assertEqual(words[1:6], ["d", "g", "s", "0", NFET])
         got = values(words)
-        self.assertEqual(got["m"], 3)
+        # the whole width with nf fingers, as the schematic writes it, so that the kit's mismatch sees the whole area
+        self.assertEqual((got["nf"], got["w"], got["l"]), (3, 3, 0.15))
+        self.assertNotIn("m", got)
         # drain net d: 0.29 + 0.29 (as drain) + 0.29 (X2's source); source net s: 0.58 + 0.58 + 0.145
-        self.assertAlmostEqual(got["ad"] * 3, 0.29 + 0.29 + 0.29)
-        self.assertAlmostEqual(got["as"] * 3, 0.58 + 0.58 + 0.145)
-        self.assertAlmostEqual(got["pd"] * 3, 2.58 * 3)
-        self.assertAlmostEqual(got["ps"] * 3, 4.58 + 4.58 + 1.58)
-        self.assertEqual((got["w"], got["l"]), (1, 0.15))
+        self.assertAlmostEqual(got["ad"], 0.29 + 0.29 + 0.29)
+        self.assertAlmostEqual(got["as"], 0.58 + 0.58 + 0.145)
+        self.assertAlmostEqual(got["pd"], 2.58 * 3)
+        self.assertAlmostEqual(got["ps"], 4.58 + 4.58 + 1.58)
 
     def test_order_of_the_fingers_does_not_matter(self):
         forward = merge_fingers.merge(self.wrap(*PAIR))
@@ -48,12 +49,13 @@ class Merge(unittest.TestCase):
                  PAIR[0].replace("X1", "X6").replace(" 0 " + NFET, " b " + NFET)]
         found = devices(merge_fingers.merge(self.wrap(*lines)))
         self.assertEqual(len(found), 4)
-        self.assertTrue(all(values(words)["m"] == 1 for words in found))
+        self.assertTrue(all(values(words)["nf"] == 1 for words in found))
 
     def test_mim_units_merge_with_their_plates_in_order(self):
         unit = "sky130_fd_pr__cap_mim_m3_1 l=2.35 w=2.35"
         found = devices(merge_fingers.merge(self.wrap(f"X1 t b {unit}", f"X2 t b {unit}", f"X3 b t {unit}")))
-        self.assertEqual(sorted((words[1], words[2], values(words)["m"]) for words in found), [("b", "t", 1), ("t", "b", 2)])
+        self.assertEqual(sorted((words[1], words[2], values(words)["m"], values(words)["mult"]) for words in found),
+                         [("b", "t", 1, 1), ("t", "b", 2, 2)])
 
     def test_other_lines_pass_unchanged(self):
         text = merge_fingers.merge(self.wrap(*PAIR, "Rtie0 d s 1m"))
@@ -64,7 +66,8 @@ class Merge(unittest.TestCase):
         for line in (f"X1 d g s {NFET} ad=0.29 pd=2.58 as=0.58 ps=4.58 w=1 l=0.15",      # a node missing
                      f"X1 d g s 0 {NFET} ad=0.29 pd=2.58 as=0.58 ps=4.58 w=one l=0.15",  # no number
                      f"X1 d g s 0 {NFET} ad=0.29 pd=2.58 as=0.58 w=1 l=0.15",            # no ps
-                     f"X1 d g s 0 {NFET} ad=0.29 pd=2.58 as=0.58 ps=4.58 w=1 l=0.15 m=2"):
+                     f"X1 d g s 0 {NFET} ad=0.29 pd=2.58 as=0.58 ps=4.58 w=1 l=0.15 m=2",
+                     f"X1 d g s 0 {NFET} ad=0.29 pd=2.58 as=0.58 ps=4.58 w=2 l=0.15 nf=2"):
             with self.subTest(line=line), self.assertRaises(merge_fingers.NetlistError):
                 merge_fingers.merge(self.wrap(line))
         with self.assertRaises(merge_fingers.NetlistError):

@@ -2,11 +2,14 @@
 
 Magic writes one device for every gate finger (the OTA's input pair alone is 48), and ngspice then evaluates
 each. A finger array is the same device in parallel: same model, same width and length, the same gate and bulk,
-and the same two diffusion nets (the drain and source swap from finger to finger). This writes one instance with
-m = fingers, whose drain and source each carry the mean area and perimeter of that net's diffusions, so the
-totals are Magic's. MIM units in parallel are merged the same way; capacitors, resistors and every other line
-pass through unchanged. This is what Magic's own `ext2spice merge conservative` does, applied to the netlist
-that `signoff extract` names after the schematic.
+and the same two diffusion nets (the drain and source swap from finger to finger). This writes it as the
+schematic does, one instance of the whole width with nf = fingers, whose drain and source carry the total area
+and perimeter of that net's diffusions. MIM units in parallel become one instance with m and mult = units.
+Capacitors, resistors and every other line pass through unchanged.
+
+The kit's mismatch scales with 1/sqrt(l * w * mult) of an instance, so a merged device must carry its whole
+width or its unit count there: with m = fingers alone, the input pair drew the mismatch of one 10/0.5 finger,
+and the OTA's offset came out 11 mV over 30 samples against 3.2 mV finger by finger.
 
     python3 tools/merge_fingers.py build/extracted/imacyc_mdac.spice build/merged/imacyc_mdac.spice
 """
@@ -63,24 +66,24 @@ def merge_subcircuit(lines):
                 if key not in values:
                     raise NetlistError(f"{name} has no {key}")
                 number(values[key])
-            if number(values.get("m", "1")) != 1:
+            if number(values.get("m", "1")) != 1 or number(values.get("nf", "1")) != 1 or number(values.get("mult", "1")) != 1:
                 raise NetlistError(f"{name} is already multiplied")
-            fixed = tuple(sorted((key, number(value)) for key, value in values.items() if key not in DIFFUSION))
+            fixed = tuple(sorted((key, number(value)) for key, value in values.items() if key not in (*DIFFUSION, "m", "nf", "mult")))
             key = ("mos", model, gate, bulk, *sorted((drain, source)), fixed)
             groups.setdefault(key, []).append((drain, source, values))
         else:
             name, nodes, model, values = parse_device(line, 2)
-            if number(values.get("m", "1")) != 1:
+            if number(values.get("m", "1")) != 1 or number(values.get("mult", "1")) != 1:
                 raise NetlistError(f"{name} is already multiplied")
-            fixed = tuple(sorted((key, number(value)) for key, value in values.items()))
+            fixed = tuple(sorted((key, number(value)) for key, value in values.items() if key not in ("m", "mult")))
             groups.setdefault(("mim", model, *nodes, fixed), []).append(values)
     merged = []
     for index, (key, members) in enumerate(groups.items()):
         count = len(members)
         if key[0] == "mim":
             _, model, top, bottom, _ = key
-            sizes = " ".join(f"{name}={value}" for name, value in members[0].items() if name != "m")
-            merged.append(f"XM{index} {top} {bottom} {model} {sizes} m={count}")
+            sizes = " ".join(f"{name}={value}" for name, value in members[0].items() if name not in ("m", "mult"))
+            merged.append(f"XM{index} {top} {bottom} {model} {sizes} m={count} mult={count}")
             continue
         _, model, gate, bulk, first, second, fixed = key
         area, perimeter = collections.defaultdict(float), collections.defaultdict(float)
@@ -89,9 +92,11 @@ def merge_subcircuit(lines):
             perimeter[drain] += number(values["pd"])
             area[source] += number(values["as"])
             perimeter[source] += number(values["ps"])
-        sizes = " ".join(f"{name}={value:.6g}" for name, value in fixed if name != "m")
-        merged.append(f"XM{index} {first} {gate} {second} {bulk} {model} ad={area[first] / count:.6g} pd={perimeter[first] / count:.6g} "
-                      f"as={area[second] / count:.6g} ps={perimeter[second] / count:.6g} {sizes} m={count}")
+        sizes = dict(fixed)
+        width = sizes.pop("w") * count
+        rest = " ".join(f"{name}={value:.6g}" for name, value in sizes.items())
+        merged.append(f"XM{index} {first} {gate} {second} {bulk} {model} ad={area[first]:.6g} pd={perimeter[first]:.6g} "
+                      f"as={area[second]:.6g} ps={perimeter[second]:.6g} w={width:.6g} {rest} nf={count}")
     return merged + passed
 
 
