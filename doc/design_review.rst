@@ -224,9 +224,10 @@ the row says extracted, which means the drawn MDAC's extraction through its layo
      - medium
      - Each DAC gate is a NAND that also takes the other two lines' complements, so a line rises only while the
        other two are off.
-     - ``onehot`` with the comparator inputs stepped through their threshold (row ``dac_one_hot``). The deck gives
-       0 for the old decode too, because a mid-level input regenerates before P2, so it shows the new decode clean
-       but does not reproduce the old fault.
+     - ``onehot`` with the comparator inputs stepped through their threshold, then a clean decision of each sign
+       (row ``dac_one_hot``). The deck gives 0 for the old decode too, because a mid-level input regenerates before
+       P2, so it shows the new decode clean but does not reproduce the old fault. It starts in power-down, where the
+       operating point converges at ss_cold.
    * - R24
      - ``loop.sp`` and ``switches.sp`` carried copies of the MDAC's devices and sizes.
      - high
@@ -245,8 +246,10 @@ the row says extracted, which means the drawn MDAC's extraction through its layo
      - 2 ns steps and xtrtol = 10 for the whole-converter runs (476 to 272 s of CPU for four conversions at tt,
        every code kept), the wake levels in one transient, the beyond-scale inputs inside the level runs, the
        settle bench on the MDAC alone.
-     - The README's table of bench times. Open: the drawn MDAC's extraction has a device for every finger (400
-       against 156), which took back most of the gain, and the whole run is still above 200 CPU minutes.
+     - The README's run times. The drawn cells are now simulated with their fingers merged (``make extract``;
+       ``settle`` at tt 909 to 502 s), and the power-down bench gives each block a supply of its own (1,432 to 99 s
+       at ff_hot). Open: a whole CI run still takes about 410 CPU minutes, because the whole converter costs about
+       100 s of CPU per simulated microsecond and the levels, wake and sine benches need about 170 us.
    * - R27
      - In the converter the first decision changes near +-0.24 V rather than +-0.20 V, because of kickback into the
        open-loop OTA outputs when the comparators latch.

@@ -62,6 +62,8 @@ The model, the calibration sequencer, its flow and their rows are not built yet 
 |---|---|
 | `make sim` | converts the eight DC levels at tt on the transistors, after the three calibration conversions, and prints the codes |
 | `make layout` | draws the MDAC and its three leaves into `build/layout/` (Magic, about 1.5 minutes) |
+| `make extract` | extracts the four drawn cells (`signoff extract layout/extract.toml`) and writes the merged netlists that both configurations simulate into `build/merged/` |
+| `make crossed` | runs the block benches once more at the crossed corners of `benches/crossed.toml`, outside CI (about 176 CPU minutes) |
 | `make test` | what CI runs: builds everything from source, runs the short tests, then `signoff run` whole on `signoff/mdac.toml` and `signoff/imacyc.toml`, and prints `signoff/pending` |
 
 The schematics in `xschem/` are the sources, edited in xschem, with the reason for each size written beside the
@@ -78,23 +80,26 @@ and while any stands there the verdict is `SIGNOFF OPEN`.
 
 ### Run time
 
-Whole-converter runs use 2 ns steps and the options in `benches/fast.spice`. On a 4-conversion run at tt, on the
-schematics, that took 272 s of CPU against 476 s with the earlier 0.5 ns steps and xtrtol = 7, with every code
-unchanged against a run at reltol = 1e-4 (scratch runs, recorded in `doc/failures.rst`). The drawn MDAC then brought
-back most of that cost, because its extraction has a device for every finger (400 against 156 in the schematic).
-CPU time of single benches, measured with `/usr/bin/time` on `signoff sim` with the machine shared:
+The drawn cells are simulated from Magic's extraction with each device's parallel fingers written as one instance
+of the whole width (`make extract`, `tools/merge_fingers.py`), as their schematics write them; finger by finger
+the MDAC came to 483 devices against 157. Whole-converter runs use 2 ns steps and the options in
+`benches/fast.spice`, and cost 70 to 100 s of CPU per simulated microsecond, most of it in the clock generator and
+the controller's bridges (about 800 of the converter's 1,070 transistors). CPU times of single benches, measured
+with `/usr/bin/time` on `signoff sim` with the machine shared:
 
 | Bench | Corners | CPU per corner | Condition |
 |---|---|---|---|
-| levels | 4 | 1,705 s | tt, extracted MDAC, before the OTA's end-of-range resize |
-| wake | 4 | 928 s | tt, schematic MDAC before it was drawn |
-| settle | 4 (and 4 on the MDAC configuration) | 841 to 909 s | ss_cold and tt, extracted MDAC |
-| powerdown | ff_hot | 1,432 s | extracted MDAC |
-| phases | 4 | 241 to 254 s | extracted MDAC |
-| loop, ota_op, startup | 4 | under 1 minute each | extracted leaves |
+| settle | 4, in both configurations | 502 s | tt (909 s finger by finger) |
+| powerdown | ff_hot | 99 s | 1,432 s with zero-volt sense sources in series with VDDA |
+| edges | 4 | 103 s | ss_cold, reltol 1e-3 and 0.5 ns steps (453 s at tt with reltol 1e-4 and 0.1 ns) |
+| onehot | 4 | 150 s | ss_hot, reltol 1e-3 and 0.5 ns steps |
+| ota_offset | tt, 30 samples | 33 s in all | extracted OTA |
+| levels | 4 | 1,705 s | tt, before the fingers were merged |
+| wake, sine, phases, power | 4, tt, 4, tt | not measured alone on this netlist | |
 
-The whole sign-off is above the 30 minutes on 8 cores that CI aims at, and above 200 CPU minutes; the first whole run
-on the drawn MDAC had not finished when this page was written.
+A whole CI run (`.ci/run` on a fresh clone, 8 jobs, with other work on the machine) took RUN_WALL of wall time and
+RUN_CPU CPU minutes, about twice the 200 CPU minutes it aims at. The levels, wake and sine benches need about 170
+simulated microseconds of the whole converter between them, which alone is 200 to 280 CPU minutes at that speed.
 
 ## Repository
 
@@ -103,11 +108,12 @@ on the drawn MDAC had not finished when this page was written.
 | `xschem/` | the leaf schematics and the MDAC parent (stage network, OTA, CMFB), with their symbols |
 | `spice/imacyc.spice`, `spice/imacyc_logic.spice` | the assembly and the controller's crossing (bridges, kit buffers, d_cosim) |
 | `rtl/imacyc_ctrl.sv`, `sim/imacyc_ctrl_cosim.sv` | the controller and its co-simulation wrapper |
-| `benches/` | the ngspice decks and the whole-converter benches |
+| `benches/` | the ngspice decks and the whole-converter benches; `benches/crossed.toml` adds the crossed corners for `make crossed` |
 | `model/` | the stage model, the calibration solver, the code formula and the figures of merit |
-| `layout/` | the Magic Tcl scripts of the MDAC and its leaves, with their shared placing and wiring procedures |
+| `layout/` | the Magic Tcl scripts of the MDAC and its leaves, with their shared placing and wiring procedures; `layout/extract.toml` names the drawn cells for `signoff extract` |
+| `tools/` | the finger merging of the extraction, the layout pictures, the plots and the README's results table |
 | `tests/` | unit tests, the controller's Icarus bench, the planted faults (`tests/faults/`) |
 | `doc/` | datasheet, design review table, design failures |
 
-Tools used: ngspice 45 with XSPICE and the Icarus shim, xschem, Icarus Verilog 13, Python 3.11 with NumPy, and
-`signoff`. `tools/plots.py` also needs matplotlib.
+Tools used: ngspice 45 with XSPICE and the Icarus shim, xschem, Icarus Verilog 13, Magic, Netgen, KLayout, Python 3.11
+with NumPy, and `signoff`. `tools/plots.py` also needs matplotlib.
