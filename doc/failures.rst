@@ -224,6 +224,23 @@ Held residue still tied to the decision
    so the charge comes from the summing-node and C3 switches. This is the first recorded attempt at the row
    hold_shift.
 
+Held residue: the summing-node switch and two couplings in the drawing
+   A second attempt at the row hold_shift traced the shift at tt (``settle``, forced up 0.25 mV, forced down
+   3.32 mV, middle 0.75 mV) to three parts. Zero-volt meters in series with each summing-node switch, on the
+   schematic, showed T12X delivering -0.52 fC (P minus N) for d = +1 and +0.50 fC for d = -1 as T12XE falls in
+   0.15 ns, against 0.003 to 0.007 fC from T3V: during that edge B2P, held at VREFP through a gate that is mostly
+   PMOS, dips 19.5 mV and B2N, held at VREFN mostly through NMOS, 9.1 mV, so the switch's charge splits unevenly and
+   the split follows d (about 1.9 mV times d on the schematic). In the drawing, the P1 line beside the XN jog put
+   0.29 fF on XN against 0.07 fF on XP (a fixed 1.8 mV), and the C2 stubs coupled 0.42 and 0.49 fF into the other
+   side's C3 top plate (about -3.2 mV times d). Slower or faster T12XE edges, T3V opened earlier or later, dummy
+   switches, and a series resistor between B2 and the DAC gates either made it worse or traded the d term for a
+   term in the residue (a kit resistor of L = 4.3 um left the forced amplifies at -1.46 and +1.57 mV). DAC gate
+   sizes can balance the split at tt but not across the supply corners. A metal-4 VSS strip beside each C3 column
+   and 2 um more between the OTA and the stage took the two couplings out and left 1.95 mV at tt and 1.72 mV at
+   ss_cold, with settling unchanged (0.768 and 1.366 mV); moving P1 away instead put it beside IP1 and raised the
+   ss_cold settling error to 2.19 mV. That drawing is not in this release, because ff_hot, ss_hot and the phase
+   bench have not been run on it. The T12X charge split has no fix yet.
+
 Settle bench off its own program on the extraction
    The settle bench sets every decision itself and creeps out from -D over four d = -1 amplifications to reach a
    residue where d = 0 applies. That point moves by about 0.1 V per 0.01 of radix, and on the drawn MDAC at tt it
