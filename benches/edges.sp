@@ -62,10 +62,9 @@ vtc tc_node 0 {tc}
 vvdd vdd_node 0 {vdd}
 
 .option klu
-* The advance is the gap between two edges about 1 ns apart. At tt, reltol = 1e-3 with 0.5 ns steps moved every
-* edge by at most 0.18 ns against reltol = 1e-4 with 0.1 ns steps, and left the advance at 1.58 ns, for a quarter
-* of the CPU time.
-.options reltol=1e-3
+* Edge times need the sign-off's reltol = 1e-4. At tt, 0.5 ns steps kept every edge within 20 ps of 0.1 ns
+* steps for two thirds of the CPU time; reltol = 1e-3 moved edges by up to 0.18 ns and gave 0.1 ns more advance
+* at ff_hot.
 .tran 20p {t0 + 6.2/fclk} 0 0.5n
 
 .control

@@ -69,9 +69,9 @@ and the CMFB capacitors. The calibration coefficients live outside the analog bl
 Performance
 -----------
 
-Figures from this release's runs on the drawn MDAC, each naming its bench and corner. The converter-level figures
-(sine, eight levels at every corner, wake at every corner, active power) were last taken on the schematic MDAC in
-the previous release and are not repeated here until a whole run on the extraction has finished.
+Figures from the whole CI run on a fresh clone of commit 742c9c3, with the drawn cells simulated from their
+merged extraction and the other blocks from their schematics, unless a row names a single-bench run. Each names
+its bench and corner.
 
 .. list-table::
    :header-rows: 1
@@ -85,45 +85,61 @@ the previous release and are not repeated here until a whole run on the extracti
      - 10 bit, 1 MS/s
      - 12 clocks of 12 MHz
      -
+   * - Effective bits, transistors
+     - 9.48 bit, SINAD 58.8 dB
+     - tt, 32-point sine at 15/32 of the sample rate, -0.5 dBFS (``sine``)
+     - at least 8.8 bit
+   * - Largest deviation from the end-point line
+     - 0.86 LSB
+     - ss_hot, eight DC levels (``levels``)
+     - at most 2 LSB
+   * - Active power
+     - 1.31 mW
+     - tt, converting (``power``)
+     - at most 2.2 mW
    * - Residue settling 32 ns into amplify, and at the end of the hold
-     - 1.95 mV (open); 0.34 mV at ff_hot
-     - ss_hot, forced d = +1 amplify, drawn MDAC (``settle``)
+     - 1.92 mV (open); 0.34 mV at ff_hot
+     - ss_hot, forced d = +1 amplify (``settle``)
      - at most 0.6 mV
    * - Held residue against the residue that made it
      - 4.2 mV (open)
-     - ff_hot, drawn MDAC (``settle``)
+     - ff_hot (``settle``)
      - at most 0.3 mV (project row)
    * - Phase margin, differential and common-mode loops
-     - 61.7 and 81.6 deg
-     - ss_cold, flip-around and amplify, extracted leaves (``loop``)
+     - 61.8 and 81.6 deg
+     - ss_cold, flip-around and amplify (``loop``)
      - at least 60 deg
    * - OTA gain at the residue ends (outputs at 0.4 and 1.2 V)
      - 74.2 dB
-     - ss_hot, extracted OTA (``ota_op``)
+     - ss_hot (``ota_op``)
      - at least 66 dB (project row)
    * - OTA input offset
-     - 3.21 mV, signed sigma 1.41 mV
-     - tt, worst of 30 mismatch samples, extracted OTA (``ota_offset``)
+     - 2.37 mV, signed sigma 1.05 mV
+     - tt, worst of 30 mismatch samples (``ota_offset``)
      - at most 5 mV (project row)
+   * - Comparator threshold error
+     - 27.0 mV
+     - tt, worst of 30 mismatch samples, schematic (``comp``)
+     - at most 60 mV
    * - Bias start-up
      - 357 ns
      - ss_cold, supply ramp and PD release (``startup``)
      - at most 500 ns
    * - Power-down current, analog supply
      - 0.061 uA
-     - ff_hot, entered from a running conversion, drawn MDAC (``powerdown``)
+     - ff_hot, entered from a running conversion (``powerdown``)
      - at most 2 uA
    * - Early advance at the MDAC
      - 1.16 ns
      - ff_hot (``edges``)
      - at least 1 ns (project row)
    * - Largest gap between switch phases
-     - 3.28 ns (open)
+     - 3.19 ns (open)
      - ss_cold, each switch at its own threshold (``phases``)
      - at most 2.5 ns (project row)
    * - First valid code after power-down release
-     - 1.833 us, 1 LSB from the code of a converter that never powered down
-     - tt, four levels, schematic MDAC (``wake``)
+     - 1.833 us, at most 1 LSB from the code of a converter that never powered down
+     - every corner, four levels (``wake``)
      - at most 2 us, 4 LSB
 
 The full list of rows, met and open, is in the README.

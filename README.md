@@ -27,34 +27,35 @@ simulated from their schematics.
 
 ## Results
 
-The MDAC is now drawn and every bench simulates its extraction, so the figures of the earlier schematic-only run no
-longer describe the design and have been taken out of this page. The figures below come from single-bench runs,
-`signoff sim signoff/imacyc.toml BENCH --corner C` (or `signoff/mdac.toml`), and from the benches that had finished
-in a whole `signoff run signoff/imacyc.toml -j 8` on a fresh clone of commit e7a7187; each names its bench. Rows not
-met, and parts not built yet, stand in `signoff/pending` with their reasons.
+The figures below come from one whole CI run (`.ci/run`, which runs `signoff run` on both configurations) on a
+fresh clone of commit 742c9c3, with the drawn cells simulated from their merged extraction, unless a row names a
+single-bench run (`signoff sim signoff/imacyc.toml BENCH --corner C`). Rows not met, and parts not built yet, stand
+in `signoff/pending` with their reasons; both configurations end `SIGNOFF OPEN`.
 
 | Row | Figure (bench, corner) | Verdict |
 |---|---|---|
-| settling | 1.95 mV at ss_hot, 1.36 at ss_cold, 0.75 at tt, 0.34 at ff_hot, on the drawn MDAC (`settle`, whole run) | missed, open |
-| hold_shift | 2.1 to 4.2 mV, worst at ff_hot (`settle`, whole run) | missed, open |
-| pm_differential, pm_common_mode | at least 61.7 and 81.6 deg, ss_cold, flip-around and amplify (`loop`, extracted leaves) | met |
-| ota_gain_ends, ota_saturation_ends | at least 74.2 dB and 52.5 mV (`ota_op`, extracted OTA, ss_hot and ff_hot) | met |
-| ota_offset | 3.21 mV worst of 30 at tt, signed sigma 1.41 mV (`ota_offset`, extracted OTA) | met |
-| bias_startup | 357 ns at ss_cold, 257 ns at tt (`startup`, whole run) | met |
-| powerdown_current | 0.061 uA at ff_hot (`powerdown`, extracted MDAC); MDAC, clock generator and bias split out by the bench | met |
-| early_advance | 1.16 ns at ff_hot (`edges`) | met |
-| dac_one_hot | 0 ns at ff_hot (`onehot`) | met |
-| switch_gap, switch_gap_max, switch_overlaps | 1.11 ns at ff_hot; 3.28 ns at ss_cold and 2.92 ns at ss_hot; 0 (`phases`) | gap_max missed, open |
-| switch_settling | 0.0001 mV at ss_cold (`switches`, extracted stage) | met |
-| wake_code, wake_time | at most 1 LSB and 1.833 us at every corner, four levels (`wake`, whole run) | met |
-| function_corners | 1.57 LSB at tt, 0.57 to 1 LSB at the other corners (`levels`, whole run) | met |
-| sampling_path, flip_around, forced_residue, switch_phases | 1.83 mV, 4.96 mV, 8.46 mV, 0 (`levels`, whole run, worst corners) | met |
-| clip_low, clip_high | 0 everywhere; 1022 at ff_hot and ss_hot, 1023 at tt and ss_cold (`levels`, whole run) | clip_high missed, open |
-| active_power | 1.31 mW at tt (`power`, whole run) | met |
-| function_typical | 9.37 bit, SINAD 58.16 dB, 32-point sine at 15/32 fs, calibrated on the same transistors (`sine`, whole run, tt) | met |
-| DRC, LVS, layout fault | zero errors in Magic and KLayout, four cells matched, C2-on-B1 fault caught by LVS (`signoff run signoff/mdac.toml`) | met |
+| settling | 1.92 mV at ss_hot, 1.35 at ss_cold, 0.77 at tt, 0.34 at ff_hot (`settle`) | missed, open |
+| hold_shift | 2.1 to 4.2 mV, worst at ff_hot (`settle`) | missed, open |
+| pm_differential, pm_common_mode | at least 61.8 and 81.6 deg, ss_cold, flip-around and amplify (`loop`) | met |
+| ota_saturation, ota_saturation_ends, ota_gain_ends | at least 53.4 mV, 52.6 mV and 74.2 dB (`ota_op`, ss_cold, ff_hot, ss_hot) | met |
+| ota_offset | 2.37 mV worst of 30 at tt, signed sigma 1.05 mV (`ota_offset`) | met |
+| comparator_threshold | 27.0 mV worst of 30 at tt (`comp`, schematic) | met |
+| bias_startup | 357 ns at ss_cold (`startup`) | met |
+| powerdown_current | 0.061 uA at ff_hot, each block on its own supply (`powerdown`) | met |
+| early_advance | 1.16 ns at ff_hot, 1.42 to 1.58 ns at the other corners (`edges`) | met |
+| dac_one_hot | 0 ns at every corner (`onehot`) | met |
+| switch_gap, switch_gap_max, switch_overlaps | 1.08 ns at ff_hot; 3.19 ns at ss_cold and 2.83 ns at ss_hot; 0 (`phases`) | gap_max missed, open |
+| switch_settling | 0.0001 mV (`switches`) | met |
+| wake_code, wake_time | at most 1 LSB and 1.833 us at every corner, four levels (`wake`) | met |
+| function_corners | 0.86 LSB at ss_hot, 0.43 to 0.71 LSB at the other corners (`levels`) | met |
+| sampling_path, flip_around, forced_residue, switch_phases | 1.63 mV, 5.18 mV, 7.69 mV, 0 (`levels`, worst corners) | met |
+| clip_low, clip_high | 0 and 1023 at every corner (`levels`) | met |
+| active_power | 1.31 mW at tt (`power`) | met |
+| function_typical | 9.48 bit, SINAD 58.81 dB, 32-point sine at 15/32 fs, calibrated on the same transistors (`sine`, tt) | met |
+| DRC, LVS, layout fault | zero errors in Magic and KLayout, four cells matched, C2-on-B1 fault caught by LVS (`signoff/mdac.toml`) | met |
 
-The model, the calibration sequencer, its flow and their rows are not built yet (see `signoff/pending`).
+The model, the calibration sequencer, its flow and their rows are not built yet (see `signoff/pending`). The
+crossed corners are in the datasheet.
 
 ## Commands
 
@@ -91,14 +92,15 @@ with `/usr/bin/time` on `signoff sim` with the machine shared:
 |---|---|---|---|
 | settle | 4, in both configurations | 502 s | tt (909 s finger by finger) |
 | powerdown | ff_hot | 99 s | 1,432 s with zero-volt sense sources in series with VDDA |
-| edges | 4 | 103 s | ss_cold, reltol 1e-3 and 0.5 ns steps (453 s at tt with reltol 1e-4 and 0.1 ns) |
+| edges | 4 | 182 to 207 s | 0.5 ns steps (453 s at tt with 0.1 ns steps, every edge within 20 ps) |
 | onehot | 4 | 150 s | ss_hot, reltol 1e-3 and 0.5 ns steps |
 | ota_offset | tt, 30 samples | 33 s in all | extracted OTA |
 | levels | 4 | 1,705 s | tt, before the fingers were merged |
 | wake, sine, phases, power | 4, tt, 4, tt | not measured alone on this netlist | |
 
-A whole CI run (`.ci/run` on a fresh clone, 8 jobs, with other work on the machine) took RUN_WALL of wall time and
-RUN_CPU CPU minutes, about twice the 200 CPU minutes it aims at. The levels, wake and sine benches need about 170
+The whole CI run of the results above (`.ci/run` on a fresh clone of 742c9c3, 8 jobs, with other work on the
+machine) took 50 minutes of wall time and 361 CPU minutes, nearly twice the 200 CPU minutes it aims at; the run
+before it, with the power-down bench still slow, took 413. The levels, wake and sine benches need about 170
 simulated microseconds of the whole converter between them, which alone is 200 to 280 CPU minutes at that speed.
 
 ## Repository
