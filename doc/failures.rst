@@ -166,7 +166,10 @@ Operating point lost in the edge benches at ss_cold
    ``onehot`` reported a DAC line that never switched (1000 ns) at ss_cold and one more corner. Both decks now start
    in power-down, as the converter benches do, release PD at 30 ns and measure after three clocks of run-in; onehot
    ends with a clean decision of each sign, so that every DAC line is seen to switch. ``edges`` at ss_cold then gave
-   1.78 ns and ``onehot`` 0 ns at ss_cold and ss_hot.
+   1.42 ns and ``onehot`` 0 ns at ss_cold and ss_hot. A trial of ``edges`` at reltol = 1e-3 gave 1.78 ns at ss_cold
+   and 1.26 ns at ff_hot against 1.42 and 1.16 ns at the sign-off's 1e-4, so ``edges`` keeps 1e-4 and only takes
+   0.5 ns steps (every edge within 20 ps of 0.1 ns steps at tt). ``onehot``, which looks for overlaps of whole
+   nanoseconds, runs at 1e-3.
 
 Extraction simulated finger by finger
    Magic writes one device for each gate finger, so the drawn MDAC came to 483 devices where its schematic has 156,
