@@ -69,7 +69,7 @@ and the CMFB capacitors. The calibration coefficients live outside the analog bl
 Performance
 -----------
 
-Figures from the whole CI run on a fresh clone of commit 742c9c3, with the drawn cells simulated from their
+Figures from the whole CI run on a fresh clone of commit 1c40e2a, with the drawn cells simulated from their
 merged extraction and the other blocks from their schematics, unless a row names a single-bench run. Each names
 its bench and corner.
 

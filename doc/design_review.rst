@@ -248,7 +248,7 @@ the row says extracted, which means the drawn MDAC's extraction through its layo
        settle bench on the MDAC alone.
      - The README's run times. The drawn cells are now simulated with their fingers merged (``make extract``;
        ``settle`` at tt 909 to 502 s), and the power-down bench gives each block a supply of its own (1,432 to 99 s
-       at ff_hot). Open: a whole CI run still takes about 410 CPU minutes, because the whole converter costs about
+       at ff_hot). Open: a whole CI run still takes 392 CPU minutes (1c40e2a), because the whole converter costs about
        100 s of CPU per simulated microsecond and the levels, wake and sine benches need about 170 us.
    * - R27
      - In the converter the first decision changes near +-0.24 V rather than +-0.20 V, because of kickback into the

@@ -28,7 +28,7 @@ simulated from their schematics.
 ## Results
 
 The figures below come from one whole CI run (`.ci/run`, which runs `signoff run` on both configurations) on a
-fresh clone of commit 742c9c3, with the drawn cells simulated from their merged extraction, unless a row names a
+fresh clone of commit 1c40e2a, with the drawn cells simulated from their merged extraction, unless a row names a
 single-bench run (`signoff sim signoff/imacyc.toml BENCH --corner C`). Rows not met, and parts not built yet, stand
 in `signoff/pending` with their reasons; both configurations end `SIGNOFF OPEN`.
 
@@ -98,9 +98,9 @@ with `/usr/bin/time` on `signoff sim` with the machine shared:
 | levels | 4 | 1,705 s | tt, before the fingers were merged |
 | wake, sine, phases, power | 4, tt, 4, tt | not measured alone on this netlist | |
 
-The whole CI run of the results above (`.ci/run` on a fresh clone of 742c9c3, 8 jobs, with other work on the
-machine) took 50 minutes of wall time and 361 CPU minutes, nearly twice the 200 CPU minutes it aims at; the run
-before it, with the power-down bench still slow, took 413. The levels, wake and sine benches need about 170
+The whole CI run of the results above (`.ci/run` on a fresh clone of 1c40e2a, 8 jobs) took 53 minutes of wall
+time and 392 CPU minutes, about twice the 200 CPU minutes it aims at; a run of 742c9c3, with the edge bench at
+reltol 1e-3, took 361, and one of 9a74184, before the mismatch fix of the merged netlists, 413. The levels, wake and sine benches need about 170
 simulated microseconds of the whole converter between them, which alone is 200 to 280 CPU minutes at that speed.
 
 ## Repository
