@@ -171,6 +171,15 @@ Operating point lost in the edge benches at ss_cold
    0.5 ns steps (every edge within 20 ps of 0.1 ns steps at tt). ``onehot``, which looks for overlaps of whole
    nanoseconds, runs at 1e-3.
 
+Power-down bench past its time limit
+   In a whole run ``powerdown`` at ff_hot did not finish within 90 minutes, and alone it took 1,432 s of CPU for
+   2 us, where other whole-converter runs need 70 to 100 s per microsecond. Scratch copies of its deck cut at 1 us
+   showed the cause: with each block's VDDA through a zero-volt sense source in series with the pin's source, 1 us
+   had not finished after more than 10 minutes at tt, and without the sense sources it took 73 s (1,857 time points,
+   10,711 iterations). Each block now has a supply source of its own from VDDA's level to ground (84 s for the same
+   cut), the analog current is their sum, and the bench fails if the pin's VDDA still feeds anything. The whole
+   bench now takes 99 s at ff_hot and gives 0.061 uA, as before.
+
 Extraction simulated finger by finger
    Magic writes one device for each gate finger, so the drawn MDAC came to 483 devices where its schematic has 156,
    and the OTA alone to 351. The simulated netlists now come from ``make extract``: Magic's extraction (through
