@@ -50,6 +50,13 @@ def parse_device(line, terminals):
     return words[0], words[1:terminals + 1], words[terminals + 1], values
 
 
+def unmultiplied(name, values, multipliers, left_out=()):
+    """The sizes that identify a device's group; a device that one of the multipliers already scales fails."""
+    if any(number(values.get(key, "1")) != 1 for key in multipliers):
+        raise NetlistError(f"{name} is already multiplied")
+    return tuple(sorted((key, number(value)) for key, value in values.items() if key not in (*multipliers, *left_out)))
+
+
 def merge_subcircuit(lines):
     """The body of one .subckt with its parallel devices merged, in the order of each group's first finger."""
     groups = collections.OrderedDict()
@@ -66,16 +73,12 @@ def merge_subcircuit(lines):
                 if key not in values:
                     raise NetlistError(f"{name} has no {key}")
                 number(values[key])
-            if number(values.get("m", "1")) != 1 or number(values.get("nf", "1")) != 1 or number(values.get("mult", "1")) != 1:
-                raise NetlistError(f"{name} is already multiplied")
-            fixed = tuple(sorted((key, number(value)) for key, value in values.items() if key not in (*DIFFUSION, "m", "nf", "mult")))
+            fixed = unmultiplied(name, values, ("m", "nf", "mult"), DIFFUSION)
             key = ("mos", model, gate, bulk, *sorted((drain, source)), fixed)
             groups.setdefault(key, []).append((drain, source, values))
         else:
             name, nodes, model, values = parse_device(line, 2)
-            if number(values.get("m", "1")) != 1 or number(values.get("mult", "1")) != 1:
-                raise NetlistError(f"{name} is already multiplied")
-            fixed = tuple(sorted((key, number(value)) for key, value in values.items() if key not in ("m", "mult")))
+            fixed = unmultiplied(name, values, ("m", "mult"))
             groups.setdefault(("mim", model, *nodes, fixed), []).append(values)
     merged = []
     for index, (key, members) in enumerate(groups.items()):
