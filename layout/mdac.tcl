@@ -81,7 +81,11 @@ set users [dict create]
 foreach cell $leaves {
     foreach p $leafports($cell) {dict lappend users [netof $cell [lindex $p 0]] $cell}
 }
-set shared {OUTP VSS OUTN VDDA CMC VCM IP1 VCMI PD P1}
+# The line nearest the stage runs beside the XN jog, where it couples about
+# 0.2 fF more into XN than into XP. PD, which holds still while converting,
+# takes that place: with P1 there, its step at the start of each hold offset
+# the held residue by 1.8 mV.
+set shared {OUTP VSS OUTN VDDA CMC VCM IP1 P1 VCMI PD}
 dict for {net cells} $users {
     if {[llength $cells] > 1 && $net ni [concat $shared XP XN]} {error "$net joins leaves but has no line"}
 }

@@ -119,6 +119,17 @@ for {set c 1} {$c <= 12} {incr c} {
         drop [lindex $p 0] [lindex $p 1] BC $net
     }
 }
+
+# Shields left of the C3 columns
+# The C2 stubs of the column to the left coupled about 0.45 fF into the other
+# side's C3 top plate. B2 steps from its DAC level to the output when the hold
+# starts, so that charge moved the held residue by about 3 mV. VSS strips on
+# metal 4, tied to the dummy ring at the foot of the array, screen the stubs.
+foreach c {3 4 9 10} {
+    set x [expr {$c * $px}]
+    rect m4 [expr {$x - 2.5}] 0.6 [expr {$x - 2.1}] [expr {10 * $py - 1.0}]
+}
+
 rect m4 -0.3 -0.9 0.3 $track(BC,VSS)
 via via3 0 $track(BC,VSS)
 lappend track(BC,VSS,xs) 0
