@@ -33,7 +33,10 @@ proc portat {cell net} {
 lassign $extent(imacyc_stage) sx1 sy1 sx2 sy2
 lassign $extent(imacyc_ota) ox1 oy1 ox2 oy2
 lassign $extent(imacyc_cmfb) cx1 cy1 cx2 cy2
-set gap 14.0
+# The gap keeps the XN jog 4 um from the last shared line (P1). At 2.4 um that
+# line coupled 0.2 fF more into XN than into XP, and P1's step at the start of
+# each hold offset the held residue by 1.8 mV.
+set gap 16.0
 set xo [g $ox2]
 set xs [g [expr {$xo - $ox1 + $gap - $sx1}]]
 set ys [g [expr {-$sy1}]]
@@ -81,11 +84,7 @@ set users [dict create]
 foreach cell $leaves {
     foreach p $leafports($cell) {dict lappend users [netof $cell [lindex $p 0]] $cell}
 }
-# The line nearest the stage runs beside the XN jog, where it couples about
-# 0.2 fF more into XN than into XP. PD, which holds still while converting,
-# takes that place: with P1 there, its step at the start of each hold offset
-# the held residue by 1.8 mV.
-set shared {OUTP VSS OUTN VDDA CMC VCM IP1 P1 VCMI PD}
+set shared {OUTP VSS OUTN VDDA CMC VCM IP1 VCMI PD P1}
 dict for {net cells} $users {
     if {[llength $cells] > 1 && $net ni [concat $shared XP XN]} {error "$net joins leaves but has no line"}
 }
