@@ -8,7 +8,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RTL := rtl/imacyc_ctrl.sv
 COSIM := sim/imacyc_ctrl_cosim.sv
 
-.PHONY: all netlist rtl layout extract layout-plots sim test unit rtl-test signoff clean crossed crossed-runs FORCE
+.PHONY: all netlist rtl layout extract layout-plots sim test unit rtl-test signoff clean crossed crossed-runs mismatch FORCE
 
 all: netlist rtl layout extract
 
@@ -72,7 +72,7 @@ build/layout:
 	mkdir -p $@
 
 # Simulated netlists of the drawn cells: Magic's extraction through signoff extract, named after the schematics,
-# with the parallel fingers of each device written as one instance with m = fingers (tools/merge_fingers.py)
+# with the parallel fingers of each device written as one instance of the whole width (tools/merge_fingers.py)
 extract: netlist layout
 	$(SIGNOFF) extract layout/extract.toml $(LAYOUT_CELLS) --to build/extracted
 	@for cell in $(LAYOUT_CELLS); do \
@@ -113,3 +113,12 @@ build/crossed/%.log: FORCE
 	  --out build/crossed/$* $(CROSSED_FLAGS_$(*D)) >$@ 2>&1; echo "rc $$?" >>$@
 
 FORCE:
+
+# Whole converter over device mismatch, outside CI: the eight-level bench at ff_hot, nominal and four samples
+# (benches/mismatch.toml), each calibrated on its own forced conversions. One ngspice for each sample and two
+# samples at a time; about 25 CPU minutes a sample. A calibration that finds its records out of range fails the run.
+mismatch: all
+	IMACYC_JOBS=1 $(SIGNOFF) sim benches/mismatch.toml levels --corner ff_hot -j 2 --out build/mismatch
+	@for log in build/mismatch/spec/levels/*/command.log; do \
+	  echo "== $$log"; grep -E "^(gain|offset_mv|step_up_mv|step_down_mv|forced_up_mv|forced_down_mv|code_below|code_above|inl_lsb) =" $$log; \
+	done
