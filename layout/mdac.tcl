@@ -63,6 +63,7 @@ proc outer {cell net} {
 # Summing nodes across the column, with a jog next to the stage where the
 # two ports are not level
 set k 0
+set jogs {}
 foreach a {XP XN} b {INN INP} {
     lassign [outer imacyc_stage $a] xa ya
     lassign [outer imacyc_ota $b] xb yb
@@ -70,6 +71,7 @@ foreach a {XP XN} b {INN INP} {
         path m3 0.4 [expr {$xb - 0.2}] $ya [expr {$xa + 0.2}] $ya
     } else {
         set xj [expr {$xa - 1.5 - 0.8 * $k}]
+        lappend jogs [list $xj [expr {min($ya, $yb)}] [expr {max($ya, $yb)}]]
         path m3 0.4 [expr {$xb - 0.2}] $yb $xj $yb
         via via3 $xj $yb
         path m4 0.4 $xj [expr {min($ya, $yb) - 0.2}] $xj [expr {max($ya, $yb) + 0.2}]
@@ -130,6 +132,19 @@ foreach net $shared {
         pin $net m4 [expr {$x($net) - 0.2}] $y1 [expr {$x($net) + 0.2}] [expr {$y1 + 0.4}] \
             [expr {$net eq "VDDA" ? "power" : $net eq "VSS" ? "ground" : ""}]
     }
+}
+
+# VSS shield between P1 and each summing-node jog
+# P1 steps at the start of every hold, while the summing nodes carry the held
+# charge. With only 4.8 um of field between it and the XN jog, P1 coupled
+# 0.13 fF more into XN than into XP, which shifted the held residue by about
+# 0.9 mV. The strip rises to the VSS landing and takes its via there.
+lassign [outer imacyc_stage VSS] - yvss
+foreach jog $jogs {
+    lassign $jog xj y1 y2
+    set xsh [g [expr {($x(P1) + $xj) / 2.0}]]
+    path m4 0.4 $xsh [expr {$y1 - 2.0}] $xsh [expr {$yvss + 0.2}]
+    via via3 $xsh $yvss
 }
 
 finish $topcell
