@@ -113,6 +113,21 @@ Keepers fighting the gates
    Cross-coupled keepers in the drivers overpowered a kit a22oi, so S stayed high and RST low. They were removed, and
    the mode-latch keepers are L = 4 against wider pass gates, which also let mode lines pass at ss_cold.
 
+Gaps stretched at the slow corners
+   The largest gap between phases was 3.16 ns at ss_cold and 2.87 ns at ss_hot (``phases``), against 2.5 ns. After
+   P2 fell, the gap delay (two clkdlybuf4s50, 1.29 ns at ss_cold against 0.58 ns at ff_hot) and the T12V and T3V
+   drivers, sized for switches half as wide as today's, which turned their switches on 0.5 to 0.95 ns after mid-swing
+   at ss_cold, set the gap. A gap delay built from gates cannot hold 1 ns at ff_hot and 2.5 ns at ss_cold together:
+   clkdlybuf4s50 and clkdlybuf4s25 gave 1.00 and 2.78 ns. The gap cells are now dlygate4sd3, whose delay hardly moves
+   over the corners (0.31 ns at ss_cold, 0.27 ns at ff_hot in a scratch chain), and the T12V and T3V pull-ups are 8
+   and 12 um. ``phases`` gives 2.43 ns at ss_cold, 2.37 ns at ss_hot and 1.06 to 1.29 ns at ff_hot.
+
+Early advance lost at ss, 1.98 V and -20 C
+   The late chain of dlygate4sd3 ran faster at ss, 1.98 V and -20 C than at ff_hot (1.21 against 1.36 ns), while the
+   early path's short-channel gates slowed from 0.73 to 0.97 ns, so the early lines led by 0.92 ns there (``edges``
+   at the crossed corner ss_cold_high). Each late chain is now six clkdlybuf4s50, which slow down with the corner as
+   the early path does: 1.40 ns at ss_cold_high, 1.22 ns at ff_hot and 2.52 ns at ss_cold.
+
 Co-simulation
 -------------
 
@@ -170,6 +185,15 @@ Operating point lost in the edge benches at ss_cold
    and 1.26 ns at ff_hot against 1.42 and 1.16 ns at the sign-off's 1e-4, so ``edges`` keeps 1e-4 and only takes
    0.5 ns steps (every edge within 20 ps of 0.1 ns steps at tt). ``onehot``, which looks for overlaps of whole
    nanoseconds, runs at 1e-3.
+
+Whole-converter runs bound by device evaluation
+   A 1 us copy of the ``phases`` run at tt (the netlists of 1c40e2a) took 98.6 s of CPU: 1,519 accepted and 307
+   rejected time points at 5.8 Newton iterations each, 77% of the time in loading the devices, and 87% of the perf
+   samples in ngspice's device code. A 5 ns step bound (187 against 194 s for 2 us), rshunt = 1e12 (97 s),
+   itl4 = 30 (104 s) and gmin = 1e-11 (104 s) changed neither the iterations nor the time. The cost follows the
+   device count: the clock generator holds about 580 of the converter's transistors (228 drawn and 50 kit cells),
+   the controller's kit buffers 120 and the MDAC 157. With the earlier entries on run time above, this is the third
+   recorded attempt at the CPU budget, which stays missed.
 
 Power-down bench past its time limit
    In a whole run ``powerdown`` at ff_hot did not finish within 90 minutes, and alone it took 1,432 s of CPU for
@@ -250,8 +274,22 @@ Held residue: the summing-node switch and two couplings in the drawing
    sizes can balance the split at tt but not across the supply corners. A metal-4 VSS strip beside each C3 column
    and 2 um more between the OTA and the stage took the two couplings out and left 1.95 mV at tt and 1.72 mV at
    ss_cold, with settling unchanged (0.768 and 1.366 mV); moving P1 away instead put it beside IP1 and raised the
-   ss_cold settling error to 2.19 mV. That drawing is not in this release, because ff_hot, ss_hot and the phase
-   bench have not been run on it. The T12X charge split has no fix yet.
+   ss_cold settling error to 2.19 mV. That drawing was run at every corner in the next attempt and is now in the
+   release (``settle`` at ff_hot 2.36 mV, ss_hot 1.66 mV).
+
+Held residue: the P1 line and charge twins on the summing nodes
+   A third attempt at the row hold_shift fitted the shift of three settle programs (extraction of the MDAC) to a
+   fixed part, a part times d and a part times the residue: 1.19 mV, 1.36 mV and 0.8 mV per volt at tt. Of the fixed
+   part, 0.87 mV came from the P1 line beside the XN jog in the parent's routing, which coupled 0.207 fF into XN
+   against 0.076 fF into XP. A VSS strip between them brought both to about 0.07 fF, and the shift at ff_hot fell
+   from 2.36 to 1.23 mV. The part times d is T12X's charge split. A 1 pF kit capacitor on each reference inside the
+   MDAC changed nothing (1.10 mV at tt), 200 fF on B2P and B2N made it worse (1.22 mV), and T12X at half its width
+   cut it to 0.52 mV at a cost in settling. Small NMOS twins on XP and XN, driven by DUP and DDN with unequal
+   lengths so that the falling DAC line returns the split, gave 0.309 mV at tt with settling at 0.906 mV against
+   0.768 mV. A full-strength version tracked badly over the corners (1.13 mV at ff_hot, 0.45 mV at ss_cold), so the
+   twins are not in this release. Magic also gave both twins on DUP the whole summing-node diffusion as drain and as
+   source area, which put 20 to 30 fF more junction on XP and XN in the simulation (0.801 mV settling at tt with
+   the areas set by hand).
 
 Settle bench off its own program on the extraction
    The settle bench sets every decision itself and creeps out from -D over four d = -1 amplifications to reach a

@@ -65,6 +65,7 @@ crossed corners are in the datasheet.
 | `make layout` | draws the MDAC and its three leaves into `build/layout/` (Magic, about 1.5 minutes) |
 | `make extract` | extracts the four drawn cells (`signoff extract layout/extract.toml`) and writes the merged netlists that both configurations simulate into `build/merged/` |
 | `make crossed` | runs the block benches once more at the crossed corners of `benches/crossed.toml`, outside CI (about 176 CPU minutes) |
+| `make mismatch` | runs the eight-level bench at ff_hot with device mismatch, nominal and four samples (`benches/mismatch.toml`), outside CI (about 25 CPU minutes a sample) |
 | `make test` | what CI runs: builds everything from source, runs the short tests, then `signoff run` whole on `signoff/mdac.toml` and `signoff/imacyc.toml`, and prints `signoff/pending` |
 
 The schematics in `xschem/` are the sources, edited in xschem, with the reason for each size written beside the
@@ -110,7 +111,7 @@ simulated microseconds of the whole converter between them, which alone is 200 t
 | `xschem/` | the leaf schematics and the MDAC parent (stage network, OTA, CMFB), with their symbols |
 | `spice/imacyc.spice`, `spice/imacyc_logic.spice` | the assembly and the controller's crossing (bridges, kit buffers, d_cosim) |
 | `rtl/imacyc_ctrl.sv`, `sim/imacyc_ctrl_cosim.sv` | the controller and its co-simulation wrapper |
-| `benches/` | the ngspice decks and the whole-converter benches; `benches/crossed.toml` adds the crossed corners for `make crossed` |
+| `benches/` | the ngspice decks and the whole-converter benches; `benches/crossed.toml` adds the crossed corners for `make crossed`, `benches/mismatch.toml` the mismatch samples for `make mismatch` |
 | `model/` | the stage model, the calibration solver, the code formula and the figures of merit |
 | `layout/` | the Magic Tcl scripts of the MDAC and its leaves, with their shared placing and wiring procedures; `layout/extract.toml` names the drawn cells for `signoff extract` |
 | `tools/` | the finger merging of the extraction, the layout pictures, the plots and the README's results table |
