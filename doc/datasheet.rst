@@ -196,6 +196,61 @@ At ff, 1.62 V and 85 C the PMOS output cascode keeps only 11 mV of its Vds above
 1.19 V, while the current source below it has 110 mV spare, so the cascode bias has to move. At ss, 1.98 V and -20 C
 the early path slows more than the long-channel delay cells of the late chain. The whole list took 10,549 s of CPU.
 
+Mismatch
+--------
+
+``make mismatch`` runs the eight-level bench at ff_hot with device mismatch, outside CI (``benches/mismatch.toml``).
+Each sample calibrates on its own forced conversions and converts the same eight levels. ff_hot is the corner where
+the forced first residues come closest to the end of the OTA's range. The run below was made on commit 3a2860c,
+before this release's OTA resize and clock-generator change, and took 7,698 s of CPU for the nominal run and four
+samples. Every calibration found its records in range, the forced residues stayed within 768 mV of zero against the
+OTA's 800 mV, and both ends of the range still reached codes 0 and 1023.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 16 16 22 16
+
+   * - Run
+     - Radix
+     - Offset (mV, input)
+     - D+ / D- (mV)
+     - Forced r1 (mV)
+     - INL (LSB)
+   * - nominal
+     - 1.95314
+     - 0.95
+     - 763.5 / 762.5
+     - -760.3 / +758.4
+     - 0.00
+   * - sample 1
+     - 1.95117
+     - 8.63
+     - 763.5 / 760.9
+     - -753.0 / +766.4
+     - 0.57
+   * - sample 2
+     - 1.95237
+     - 8.90
+     - 762.3 / 761.9
+     - -752.6 / +767.6
+     - 1.00
+   * - sample 3
+     - 1.95297
+     - -2.71
+     - 762.4 / 763.4
+     - -762.2 / +755.3
+     - 1.00
+   * - sample 4
+     - 1.95314
+     - 0.00
+     - 763.3 / 762.5
+     - -761.8 / +756.7
+     - 0.43
+
+The stage offset that calibration finds reaches 8.9 mV at the input, above the 2.4 mV worst of the OTA's own
+mismatch run, because the sampling and summing-node switches and the capacitors add their own. Its only effect is
+a shift of the codes by up to about six LSB, and the forced residues keep 32 mV of margin at that offset.
+
 Area
 ----
 
