@@ -5,14 +5,14 @@ start imacyc_ota
 # PMOS on VDDA: output sources and cascodes mirrored, each source in two
 # halves over two bands to keep the bands short, then the bias devices
 set pvdd {
-    {M9N_1 pfet_01v8 140 1.4 7 SN VDDA VBP}
+    {M9N_1 pfet_01v8 200 1.4 10 SN VDDA VBP}
     {M7N pfet_01v8 200 1 10 OUTN SN VCP}
     {M7P pfet_01v8 200 1 10 OUTP SP VCP}
-    {M9P_1 pfet_01v8 140 1.4 7 SP VDDA VBP}
+    {M9P_1 pfet_01v8 200 1.4 10 SP VDDA VBP}
 }
 set pbias {
-    {M9N_2 pfet_01v8 140 1.4 7 SN VDDA VBP}
-    {MB7 pfet_01v8 117.6 1.4 4 VBP VDDA VBP}
+    {M9N_2 pfet_01v8 200 1.4 10 SN VDDA VBP}
+    {MB7 pfet_01v8 160 1.4 6 VBP VDDA VBP}
     {MD1 pfet_01v8_hvt 1.6 0.15 1 PDB VDDA PD}
     {MD5 pfet_01v8 1 0.15 1 IN1 VDDA PDB}
     {MD6 pfet_01v8 1 0.15 1 IN2 VDDA PDB}
@@ -20,7 +20,7 @@ set pbias {
     {MD8 pfet_01v8 1 0.15 1 VCP VDDA PDB}
     {MB9 pfet_01v8 140 1 5 VCP YP VCP}
     {MB10 pfet_01v8 6 1 2 YP VDDA VCP}
-    {M9P_2 pfet_01v8 140 1.4 7 SP VDDA VBP}
+    {M9P_2 pfet_01v8 200 1.4 10 SP VDDA VBP}
 }
 set ptail {
     {MD10 pfet_01v8_lvt 1 0.35 1 OUTP VCM PDB}
@@ -28,10 +28,10 @@ set ptail {
     {MA7N pfet_01v8_lvt 10 2 1 ADN VDDA ADN}
     {MA8N pfet_01v8_lvt 10 2 1 GN VDDA ADN}
     {MA0N pfet_01v8 20 1 2 ATN VDDA IN1}
-    {M0A pfet_01v8 60 1 6 TAIL VDDA IN1}
+    {M0A pfet_01v8 90 1 9 TAIL VDDA IN1}
     {MB4 pfet_01v8 10 1 1 IN1 VDDA IN1}
     {MB5 pfet_01v8 10 1 1 IN2 VDDA IN2}
-    {M0B pfet_01v8 60 1 6 TAIL VDDA IN2}
+    {M0B pfet_01v8 90 1 9 TAIL VDDA IN2}
     {MA0P pfet_01v8 20 1 2 ATP VDDA IN1}
     {MA8P pfet_01v8_lvt 10 2 1 GP VDDA ADP}
     {MA7P pfet_01v8_lvt 10 2 1 ADP VDDA ADP}
@@ -41,15 +41,15 @@ set ptail {
 # with a dummy at each end, tied to TAIL. The two rows face each other
 # across one gate channel, so INP and INN have one track each.
 proc pairrow {first} {
-    set fingers {{DUM pfet_01v8_lvt 10 0.5 1 TAIL TAIL TAIL}}
-    for {set k 0} {$k < 48} {incr k} {
+    set fingers {{DUM pfet_01v8_lvt 10 0.35 1 TAIL TAIL TAIL}}
+    for {set k 0} {$k < 36} {incr k} {
         if {($k % 2 == 0) == ($first eq "A")} {
-            lappend fingers [list M1 pfet_01v8_lvt 10 0.5 1 FN TAIL INP]
+            lappend fingers [list M1 pfet_01v8_lvt 10 0.35 1 FN TAIL INP]
         } else {
-            lappend fingers [list M2 pfet_01v8_lvt 10 0.5 1 FP TAIL INN]
+            lappend fingers [list M2 pfet_01v8_lvt 10 0.35 1 FP TAIL INN]
         }
     }
-    lappend fingers {DUM pfet_01v8_lvt 10 0.5 1 TAIL TAIL TAIL}
+    lappend fingers {DUM pfet_01v8_lvt 10 0.35 1 TAIL TAIL TAIL}
     return $fingers
 }
 proc numbered {devices} {
@@ -77,12 +77,12 @@ set boostp {
 set nfold {
     {MA3N nfet_01v8 32 1 4 AF1N VSS IP1}
     {MA4N nfet_01v8 32 1 4 AF2N VSS IP1}
-    {M3N nfet_01v8 144 1 18 FN VSS IP1}
+    {M3N nfet_01v8 240 1 30 FN VSS IP1}
     {M4N nfet_01v8 80 1 10 FN VSS CMC}
-    {M5N nfet_01v8 120 0.5 24 OUTN FN GN}
-    {M5P nfet_01v8 120 0.5 24 OUTP FP GP}
+    {M5N nfet_01v8 120 0.35 24 OUTN FN GN}
+    {M5P nfet_01v8 120 0.35 24 OUTP FP GP}
     {M4P nfet_01v8 80 1 10 FP VSS CMC}
-    {M3P nfet_01v8 144 1 18 FP VSS IP1}
+    {M3P nfet_01v8 240 1 30 FP VSS IP1}
     {MA4P nfet_01v8 32 1 4 AF2P VSS IP1}
     {MA3P nfet_01v8 32 1 4 AF1P VSS IP1}
 }
@@ -95,7 +95,7 @@ set nbias {
     {MB1 nfet_01v8 32 1 4 IP1 VSS IP1}
     {MB2 nfet_01v8 8.6 1 1 IP2 YN IP2}
     {MB3 nfet_01v8 5.2 4 1 YN VSS IP2}
-    {MB6 nfet_01v8 48 1 6 VBP VSS IP1}
+    {MB6 nfet_01v8 64 1 8 VBP VSS IP1}
     {MB8 nfet_01v8 32 1 4 VCP VSS IP1}
     {MD2 nfet_01v8 0.5 0.15 1 PDB VSS PD}
     {MD3 nfet_01v8 1 0.15 1 IP1 VSS PD}
@@ -112,31 +112,33 @@ set y [band PL [expr {$y - 1.5}] 0 1.2 $ptail VDDA]
 set y [band PA [expr {$y - 2.0}] 0 0.3 [numbered [pairrow A]] TAIL 1 1]
 # Row B sits half a finger to the right, so that the gate drops of the two
 # rows into their shared channel never meet
-set half [expr {([devwidth pfet_01v8_lvt 10 0.5 1 top] + 0.3) / 2.0}]
+set half [expr {([devwidth pfet_01v8_lvt 10 0.35 1 top] + 0.3) / 2.0}]
 set y [band PB $y $half 0.3 [numbered [pairrow B]] TAIL 1 0 PAG]
 set y [band NF [expr {$y - 1.5}] 0 1.2 $nfold VSS]
 set y [band BN [expr {$y - 2.0}] 0 1.2 $boostn ATN 1]
 set y [band BP [expr {$y - 2.0}] 0 1.2 $boostp ATP 1]
 set y [band NB [expr {$y - 1.5}] 0 1.2 $nbias VSS]
 
-# Compensation capacitors, GN and GP to VSS, top plates down on metal 4
+# Compensation capacitors, GN and GP to VSS, top plates down on metal 4;
+# eight units a net in four rows
 set unit [unitcap]
+set ccrows 4
 set yc [expr {$y - 1.5 - 1.375 - 1.34}]
 set count [dict create]
 foreach c {0 1 2 3} net {GN GP GP GN} {
-    for {set r 0} {$r < 2} {incr r} {
+    for {set r 0} {$r < $ccrows} {incr r} {
         set cap [expr {$net eq "GN" ? "CCN" : "CCP"}]
         dict incr count $cap
         place $unit ${cap}_[dict get $count $cap] [expr {$c * 6.8}] [expr {$yc - $r * 3.9}]
     }
 }
-channel CC [expr {$yc - 3.9 - 1.175 - 1.34 - 0.2 - 2.4}] {VSS GP GN}
+channel CC [expr {$yc - ($ccrows - 1) * 3.9 - 1.175 - 1.34 - 0.2 - 2.4}] {VSS GP GN}
 foreach c {0 1 2 3} net {GN GP GP GN} {
     set x [expr {$c * 6.8}]
     rect m4 [expr {$x - 1.71}] [expr {$track(CC,$net) - 0.2}] [expr {$x + 0.25}] [expr {$yc + 0.98}]
     via via3 [expr {$x - 0.73}] $track(CC,$net)
     lappend track(CC,$net,xs) [expr {$x - 0.73}]
-    for {set r 0} {$r < 2} {incr r} {
+    for {set r 0} {$r < $ccrows} {incr r} {
         set yu [expr {$yc - $r * 3.9}]
         rect m3 [expr {$x + 2.0}] [expr {$yu - 0.25}] [expr {$x + 2.8}] [expr {$yu + 0.25}]
         via via2 [expr {$x + 2.6}] $yu

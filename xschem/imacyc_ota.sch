@@ -20,91 +20,91 @@ C {ipin.sym} -600 300 0 0 {name=p11 lab=IP2}
 C {ipin.sym} -600 330 0 0 {name=p12 lab=IN1}
 C {ipin.sym} -600 360 0 0 {name=p13 lab=IN2}
 T {input pair and tail} -40 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=M1 L=0.5 W=480 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=M1 L=0.35 W=360 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 130 0 0 {name=l1 lab=FN}
 C {lab_pin.sym} -20 100 0 1 {name=l2 lab=INP}
 C {lab_pin.sym} 20 70 0 0 {name=l3 lab=TAIL}
 C {lab_pin.sym} 20 100 0 0 {name=l4 lab=TAIL}
-T {weak inversion for gm, area for offset} -40 180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 100 0 0 {name=M2 L=0.5 W=480 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {weak inversion; 360/0.35 has half the gate load on X of 480/0.5, which set beta, and area enough for the offset row} -40 180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 100 0 0 {name=M2 L=0.35 W=360 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 130 0 0 {name=l5 lab=FP}
 C {lab_pin.sym} 380 100 0 1 {name=l6 lab=INN}
 C {lab_pin.sym} 420 70 0 0 {name=l7 lab=TAIL}
 C {lab_pin.sym} 420 100 0 0 {name=l8 lab=TAIL}
 T {matched to M1} 360 180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=M0A L=1 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=M0A L=1 W=90 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 130 0 0 {name=l9 lab=TAIL}
 C {lab_pin.sym} 780 100 0 1 {name=l10 lab=IN1}
 C {lab_pin.sym} 820 70 0 0 {name=l11 lab=VDDA}
 C {lab_pin.sym} 820 100 0 0 {name=l12 lab=VDDA}
-T {6 units of MB4, half the tail; standard Vt, so no leakage path in PD} 760 180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 100 0 0 {name=M0B L=1 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {9 units of MB4, half the tail, for the settling gm; standard Vt, so no leakage path in PD} 760 180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 100 0 0 {name=M0B L=1 W=90 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 130 0 0 {name=l13 lab=TAIL}
 C {lab_pin.sym} 1180 100 0 1 {name=l14 lab=IN2}
 C {lab_pin.sym} 1220 70 0 0 {name=l15 lab=VDDA}
 C {lab_pin.sym} 1220 100 0 0 {name=l16 lab=VDDA}
-T {6 units of MB5, half the tail} 1160 180 0 0 0.15 0.15 {}
+T {9 units of MB5, half the tail} 1160 180 0 0 0.15 0.15 {}
 T {folding sinks and cascodes} -40 360 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 460 0 0 {name=M3N L=1 W=144 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 460 0 0 {name=M3N L=1 W=240 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 430 0 0 {name=l17 lab=FN}
 C {lab_pin.sym} -20 460 0 1 {name=l18 lab=IP1}
 C {lab_pin.sym} 20 490 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 20 460 0 0 {name=l20 lab=VSS}
-T {9 units of MB1, Vdsat 69 mV at ss_cold to 122 mV at ff_hot} -40 540 0 0 0.15 0.15 {}
+T {15 units of MB1; M4 takes the rest of half the tail and M9, about 4 units as before} -40 540 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 460 0 0 {name=M4N L=1 W=80 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 430 0 0 {name=l21 lab=FN}
 C {lab_pin.sym} 380 460 0 1 {name=l22 lab=CMC}
 C {lab_pin.sym} 420 490 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 420 460 0 0 {name=l24 lab=VSS}
 T {5 units of MB1 on the CMFB line} 360 540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 460 0 0 {name=M5N L=0.5 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 460 0 0 {name=M5N L=0.35 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 430 0 0 {name=l25 lab=OUTN}
 C {lab_pin.sym} 780 460 0 1 {name=l26 lab=GN}
 C {lab_pin.sym} 820 490 0 0 {name=l27 lab=FN}
 C {lab_pin.sym} 820 460 0 0 {name=l28 lab=VSS}
-T {boosted, wide for Vdsat under 0.1 V at ff_hot, 50 mV margin at 0.38 V out} 760 540 0 0 0.15 0.15 {}
+T {boosted; short and wide for 50 mV margin at 0.4 V out at ff_hot with 100 uA, and less gate for the booster to drive} 760 540 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 460 0 0 {name=M7N L=1 W=200 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 490 0 0 {name=l29 lab=OUTN}
 C {lab_pin.sym} 1180 460 0 1 {name=l30 lab=VCP}
 C {lab_pin.sym} 1220 430 0 0 {name=l31 lab=SN}
 C {lab_pin.sym} 1220 460 0 0 {name=l32 lab=VDDA}
 T {low density for ro at 1.2 V out} 1160 540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 460 0 0 {name=M9N L=1.4 W=280 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 460 0 0 {name=M9N L=1.4 W=400 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 490 0 0 {name=l33 lab=SN}
 C {lab_pin.sym} 1580 460 0 1 {name=l34 lab=VBP}
 C {lab_pin.sym} 1620 430 0 0 {name=l35 lab=VDDA}
 C {lab_pin.sym} 1620 460 0 0 {name=l36 lab=VDDA}
-T {low density, Vdsat under 0.12 V} 1560 540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=M3P L=1 W=144 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {low density, Vdsat under 0.12 V; 2.5 times MB7, about 100 uA} 1560 540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=M3P L=1 W=240 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 750 0 0 {name=l37 lab=FP}
 C {lab_pin.sym} -20 780 0 1 {name=l38 lab=IP1}
 C {lab_pin.sym} 20 810 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 20 780 0 0 {name=l40 lab=VSS}
-T {9 units of MB1, Vdsat 69 mV at ss_cold to 122 mV at ff_hot} -40 860 0 0 0.15 0.15 {}
+T {15 units of MB1; M4 takes the rest of half the tail and M9, about 4 units as before} -40 860 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 780 0 0 {name=M4P L=1 W=80 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 750 0 0 {name=l41 lab=FP}
 C {lab_pin.sym} 380 780 0 1 {name=l42 lab=CMC}
 C {lab_pin.sym} 420 810 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 420 780 0 0 {name=l44 lab=VSS}
 T {5 units of MB1 on the CMFB line} 360 860 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 780 0 0 {name=M5P L=0.5 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 780 0 0 {name=M5P L=0.35 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 750 0 0 {name=l45 lab=OUTP}
 C {lab_pin.sym} 780 780 0 1 {name=l46 lab=GP}
 C {lab_pin.sym} 820 810 0 0 {name=l47 lab=FP}
 C {lab_pin.sym} 820 780 0 0 {name=l48 lab=VSS}
-T {boosted, wide for Vdsat under 0.1 V at ff_hot, 50 mV margin at 0.38 V out} 760 860 0 0 0.15 0.15 {}
+T {boosted; short and wide for 50 mV margin at 0.4 V out at ff_hot with 100 uA, and less gate for the booster to drive} 760 860 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 780 0 0 {name=M7P L=1 W=200 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 810 0 0 {name=l49 lab=OUTP}
 C {lab_pin.sym} 1180 780 0 1 {name=l50 lab=VCP}
 C {lab_pin.sym} 1220 750 0 0 {name=l51 lab=SP}
 C {lab_pin.sym} 1220 780 0 0 {name=l52 lab=VDDA}
 T {low density for ro at 1.2 V out} 1160 860 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 780 0 0 {name=M9P L=1.4 W=280 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 780 0 0 {name=M9P L=1.4 W=400 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 810 0 0 {name=l53 lab=SP}
 C {lab_pin.sym} 1580 780 0 1 {name=l54 lab=VBP}
 C {lab_pin.sym} 1620 750 0 0 {name=l55 lab=VDDA}
 C {lab_pin.sym} 1620 780 0 0 {name=l56 lab=VDDA}
-T {low density, Vdsat under 0.12 V} 1560 860 0 0 0.15 0.15 {}
+T {low density, Vdsat under 0.12 V; 2.5 times MB7, about 100 uA} 1560 860 0 0 0.15 0.15 {}
 T {gain boost of the NMOS cascodes} -40 1100 0 0 0.3 0.3 {}
 T {Each booster holds its fold node at YN.} -40 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1225 0 0 {name=MA0N L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -167,10 +167,10 @@ C {lab_pin.sym} 1580 1545 0 1 {name=l94 lab=PD}
 C {lab_pin.sym} 1620 1575 0 0 {name=l95 lab=VSS}
 C {lab_pin.sym} 1620 1545 0 0 {name=l96 lab=VSS}
 T {clamp} 1560 1625 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1545 0 0 {name=CCN model=cap_mim_m3_1 W=2.35 L=2.35 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1545 0 0 {name=CCN model=cap_mim_m3_1 W=2.35 L=2.35 MF=8 spiceprefix=X}
 C {lab_pin.sym} 2000 1515 0 0 {name=l97 lab=GN}
 C {lab_pin.sym} 2000 1575 0 0 {name=l98 lab=VSS}
-T {damps the boost loop, no peaking in the main loop gain} 1960 1625 0 0 0.15 0.15 {}
+T {damps the boost loop; 8 units keep the flip-around margin at ss_cold with the faster main loop} 1960 1625 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1865 0 0 {name=MA0P L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1895 0 0 {name=l99 lab=ATP}
 C {lab_pin.sym} -20 1865 0 1 {name=l100 lab=IN1}
@@ -231,10 +231,10 @@ C {lab_pin.sym} 1580 2185 0 1 {name=l136 lab=PD}
 C {lab_pin.sym} 1620 2215 0 0 {name=l137 lab=VSS}
 C {lab_pin.sym} 1620 2185 0 0 {name=l138 lab=VSS}
 T {clamp} 1560 2265 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 2185 0 0 {name=CCP model=cap_mim_m3_1 W=2.35 L=2.35 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 2185 0 0 {name=CCP model=cap_mim_m3_1 W=2.35 L=2.35 MF=8 spiceprefix=X}
 C {lab_pin.sym} 2000 2155 0 0 {name=l139 lab=GP}
 C {lab_pin.sym} 2000 2215 0 0 {name=l140 lab=VSS}
-T {damps the boost loop, no peaking in the main loop gain} 1960 2265 0 0 0.15 0.15 {}
+T {damps the boost loop; 8 units keep the flip-around margin at ss_cold with the faster main loop} 1960 2265 0 0 0.15 0.15 {}
 T {bias from the four currents} -40 2505 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2605 0 0 {name=MB1 L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2575 0 0 {name=l141 lab=IP1}
@@ -266,18 +266,18 @@ C {lab_pin.sym} 1580 2605 0 1 {name=l158 lab=IN2}
 C {lab_pin.sym} 1620 2575 0 0 {name=l159 lab=VDDA}
 C {lab_pin.sym} 1620 2605 0 0 {name=l160 lab=VDDA}
 T {tail unit, 10 uA} 1560 2685 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2925 0 0 {name=MB6 L=1 W=48 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2925 0 0 {name=MB6 L=1 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2895 0 0 {name=l161 lab=VBP}
 C {lab_pin.sym} -20 2925 0 1 {name=l162 lab=IP1}
 C {lab_pin.sym} 20 2955 0 0 {name=l163 lab=VSS}
 C {lab_pin.sym} 20 2925 0 0 {name=l164 lab=VSS}
-T {3 units of MB1, slews the M9 gates after PD} -40 3005 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2925 0 0 {name=MB7 L=1.4 W=117.6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {4 units of MB1: M9 carries more than half the tail, so no cascode turns off while slewing} -40 3005 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2925 0 0 {name=MB7 L=1.4 W=160 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 2955 0 0 {name=l165 lab=VBP}
 C {lab_pin.sym} 380 2925 0 1 {name=l166 lab=VBP}
 C {lab_pin.sym} 420 2895 0 0 {name=l167 lab=VDDA}
 C {lab_pin.sym} 420 2925 0 0 {name=l168 lab=VDDA}
-T {M9 density at 30 uA} 360 3005 0 0 0.15 0.15 {}
+T {M9 density at 40 uA} 360 3005 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 2925 0 0 {name=MB8 L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 2895 0 0 {name=l169 lab=VCP}
 C {lab_pin.sym} 780 2925 0 1 {name=l170 lab=IP1}
