@@ -49,12 +49,12 @@ xota vdda vss xn xp oap oan cmc vcm pd ip1 ip2 in1 in2 imacyc_ota
 xcmfb vdda vss outp outn cmc vcm ip1 vcmi pd p1 p1b p2 p2b imacyc_cmfb
 
 * Parent routing of the drawn MDAC, which the leaves' own extractions lack: the wiring capacitance of each net in
-* the MDAC's flat extraction less that in the leaves' (signoff extract on the drawing of commit 3d111ff).
-cwxp xp vss 1.8f
-cwxn xn vss 2.5f
-cwoutp outp vss 13.4f
-cwoutn outn vss 18.7f
-cwcmc cmc vss 34.3f
+* the MDAC's flat extraction less that in the leaves' (signoff extract on the drawing of commit 64d5077).
+cwxp xp vss 2.0f
+cwxn xn vss 2.8f
+cwoutp outp vss 13.8f
+cwoutn outn vss 19.0f
+cwcmc cmc vss 34.6f
 
 * Comparators, taps and the sampler's open switches as loads
 xtaps vdda vss vrefp vrefn tp tn pd imacyc_ladder
