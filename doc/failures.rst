@@ -312,6 +312,34 @@ OTA cascodes out of saturation at the low residue end
    of saturation margin everywhere, at a cost of 6 to 11.5 deg of phase margin (61.7 deg at ss_cold, flip-around)
    and 7% of crossover. A YN that follows one sink's Vdsat plus a fixed offset would let M5 shrink again.
 
+Settling set by the input pair's gate
+   On the drawn MDAC at ss_hot the forced d = +1 amplify left 1.97 mV after 32 ns (``settle``), and the time went
+   to the small-signal tail, not to slewing: after about 6 ns of slew the residue settled from 279 mV with a time
+   constant of 5.3 to 5.5 ns, and even without slew 0.76 V would leave 2.1 mV at 32 ns. The 480/0.5 input pair put
+   about 600 fF of gate on each summing node (the kit gives about 2.5 fF per square micron), so the amplify feedback
+   factor was 0.21 rather than the planned 0.42 and the loop crossed over at 29 MHz with 80 deg of phase margin.
+   The pair is now 360/0.35, the tail 180 uA, and the fold cascodes' current (M9 400/1.4) stays above half the tail
+   so that none turns off while slewing, with M3, MB6, MB7 and the booster compensation following. On the
+   extraction: settling 0.49 mV at ss_hot, 0.16 mV at tt, 0.04 mV at ff_hot, hold error at most 0.06 mV everywhere,
+   flip-around margin 64.4 deg at ss_cold, active power 1.64 mW at tt. Smaller pairs cut the gate further but broke
+   the offset row (240/0.35: 5.42 mV worst of 30), and the OTA offset is now 3.53 mV worst (signed sigma 1.79 mV).
+   Several steps on the way were caught by their rows: M9 out of saturation at ss_cold (48.4 mV, fixed with the wider
+   M9), M5 at the ff_hot residue ends (39.8 mV in a scratch run, fixed with L = 0.35), the output common mode at
+   0.885 V once M3 was too small for M4's share, and an LU.3 error with MB7 in five fingers.
+
+Fold-node ring at ss_cold (open)
+   With the new OTA, ss_cold still leaves 1.05 mV at 32 ns. A mode of the boosters and the fold node near 45 MHz,
+   excited by the fold node's swing while the OTA slews, rings at 7 mV at 20 ns and still -1.05 mV at 32 ns. Boosters
+   1.5 times as fast with 12 units of compensation gave 0.30 mV at 32 ns, but the ring's envelope was still 1.15 mV
+   at 28 ns, so the figure came from its phase; twice as fast cost the flip-around margin (53.4 deg). This is the
+   third recorded attempt at the row settling.
+
+Cascode headroom at ff, 1.62 V and 85 C (open)
+   At the crossed corner ff_hot_low the PMOS output cascode keeps 17 mV of saturation margin and the gain at the
+   residue ends is 63.7 dB with the resized OTA (``ota_op``), against 50 mV and 66 dB. Driving MB10 from VBP as a
+   replica of M9 in triode gave 43 mV for M7 and 63 mV for M9 there at best, but left M9 at 47 mV at ss_cold, and
+   a smaller MB10 let the bias collapse. None of these trials is in the release.
+
 Layout
    The kit generator's ``w`` is per finger, so it is passed W/nf. nf = 2 devices at L = 0.15 alternate their gate
    contacts, and a joining poly bar trips Magic's subcell overlap rule, so such devices are drawn as finger-sized
