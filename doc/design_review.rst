@@ -30,8 +30,10 @@ names are those of ``signoff/imacyc.toml``; where the part is not built yet, the
        record over range.
      - high
      - C2/C1 below 1 (now 0.95, see C1), stage offset and clipping in the model, out-of-range records flagged.
-     - Solver tests with records at the edge (``tests/test_calibration.py``). Model sweep and the sequencer's
-       saturated-record case: not built yet.
+     - Solver tests with records at the edge (``tests/test_calibration.py``). ``make mismatch``: four mismatch
+       samples of the whole converter at ff_hot calibrated in range with stage offsets up to 8.9 mV and forced
+       residues within 768 mV (datasheet, run on 3a2860c). Model sweep and the sequencer's saturated-record case:
+       not built yet.
    * - R3
      - With the input shorted the DAC step cancels, and the fixed-point iteration for g runs away.
      - high
@@ -183,22 +185,30 @@ the row says extracted, which means the drawn MDAC's extraction through its layo
      - Two more delay cells in each early chain and T12X, T3X from the early lines: 1.38 ns of advance at ff_hot
        (``clkgen``), and the last early gate leads the first bottom-plate or DAC gate at the MDAC by 1.26 ns at
        ff_hot and 1.62 ns at ss_cold.
-     - ``edges`` at every corner (row ``early_advance``). The held residue still moves by about 2 mV whenever d is
-       not 0 (row ``hold_shift`` open): the advance was not the main cause. By hand on the settle deck at 1.8 V and
-       27 C, sf gave 2.28 mV and fs 1.60 mV of shift, and fs an amplify error of 0.99 mV.
+     - ``edges`` at every corner (row ``early_advance``); each late chain is now six clkdlybuf4s50, which slow with
+       the corner as the early path does (1.22 ns at ff_hot, 1.40 ns at ss, 1.98 V and -20 C). The held residue
+       still moved by about 2 mV whenever d was not 0: the advance was not the main cause. Three attempts at the row
+       ``hold_shift`` (doc/failures.rst) took the drawing's couplings out with VSS strips and left T12X's charge
+       split, 0.63 to 0.89 mV (``settle``, open). By hand on the settle deck at 1.8 V and 27 C, sf gave 2.28 mV and
+       fs 1.60 mV of shift before those strips.
    * - R18
      - OTA offset sigma 3.0 mV, worst 7.67 mV of 30, from the LVT input pair in moderate inversion.
      - medium
-     - Input pair 480/0.5 in weak inversion, M9 280/1.4, booster pairs 32/1 and mirrors 10/2.
-     - ``ota_offset`` over 30 samples at tt: 2.80 mV worst, signed sigma 1.30 mV (schematic); three other seeds
-       gave sigma 0.97 to 1.25 mV, so 5 mV lies beyond four sigma.
+     - Input pair 480/0.5 in weak inversion, M9 280/1.4, booster pairs 32/1 and mirrors 10/2. For settling on the
+       drawn MDAC the pair is now 360/0.35, which halves its gate on the summing nodes.
+     - ``ota_offset`` over 30 samples at tt: 2.80 mV worst, signed sigma 1.30 mV with the 480/0.5 pair
+       (schematic); with the 360/0.35 pair 3.53 mV worst and signed sigma 1.79 mV on the extraction, so 5 mV now
+       lies 2.8 sigma out and the row's verdict can again depend on the seed. Open: the sinks M3 and M4 carry most
+       of the offset that is not the pair's (a scratch study with an ideal pair gave 0.82 mV, and 0.14 mV with sinks
+       of four times the area).
    * - R19
      - Non-overlap was judged at VDD/2, and the stage's own T12XE and T3XE gating was in no bench.
      - medium
      - Every MDAC and sampler switch is judged on and off at its own threshold against the level it passes, in a
        whole conversion.
      - ``phases`` at every corner (rows ``switch_gap``, ``switch_gap_max``, ``switch_overlaps``);
-       ``tests/test_phases.py``.
+       ``tests/test_phases.py``. The largest gap was 3.19 ns at ss_cold; with gap cells whose delay hardly moves
+       over the corners (dlygate4sd3) and wider T12V and T3V pull-ups it is 2.43 ns there.
    * - R20
      - The wake bench compared the first codes with the third conversion of the same wake, so a common drift
        cancelled.
@@ -249,7 +259,9 @@ the row says extracted, which means the drawn MDAC's extraction through its layo
      - The README's run times. The drawn cells are now simulated with their fingers merged (``make extract``;
        ``settle`` at tt 909 to 502 s), and the power-down bench gives each block a supply of its own (1,432 to 99 s
        at ff_hot). Open: a whole CI run still takes 392 CPU minutes (1c40e2a), because the whole converter costs about
-       100 s of CPU per simulated microsecond and the levels, wake and sine benches need about 170 us.
+       100 s of CPU per simulated microsecond and the levels, wake and sine benches need about 170 us. Looser step
+       bounds, rshunt, itl4 and gmin changed neither the Newton iterations (5.8 per time point) nor the time; the
+       cost follows the device count, most of it in the clock generator (doc/failures.rst).
    * - R27
      - In the converter the first decision changes near +-0.24 V rather than +-0.20 V, because of kickback into the
        open-loop OTA outputs when the comparators latch.
