@@ -196,6 +196,12 @@ At ff, 1.62 V and 85 C the PMOS output cascode keeps only 11 mV of its Vds above
 1.19 V, while the current source below it has 110 mV spare, so the cascode bias has to move. At ss, 1.98 V and -20 C
 the early path slows more than the long-channel delay cells of the late chain. The whole list took 10,549 s of CPU.
 
+The table comes from the run before this release's OTA resize and clock-generator change, which were run again at
+three crossings only. With each late chain made of six clkdlybuf4s50 the early advance is 1.40 ns at ss, 1.98 V and
+-20 C (``edges``), and the smallest gap between phases is 1.00 ns at ff, 1.98 V and -20 C (``phases``), with no
+margin left against its 1 ns. The resized OTA keeps 17 mV and 63.7 dB at ff, 1.62 V and 85 C (``ota_op``), still
+short of its rows.
+
 Mismatch
 --------
 
@@ -268,18 +274,18 @@ signoff/mdac.toml`` reports them. The other blocks are not drawn yet.
      - C1, C2, C3 of both sides as 118 single MIM units in one common-centroid array with a ring of dummies,
        the summing-node, bottom-plate, DAC and reset switches, the early-edge gating
    * - imacyc_ota
-     - 43,443 um2
+     - 50,577 um2
      - input pair interdigitated finger by finger with end dummies in its own ringed well, mirrored folding and
        output rows, boosters in ringed wells
    * - imacyc_cmfb
      - 8,067 um2
      - sense and refresh capacitors and their switches, mirrored about the output nets
    * - imacyc_mdac
-     - 90,957 um2
+     - 101,280 um2
      - the three leaves and their wiring, every port labelled on metal
 
-The OTA takes the largest share, mostly the 480/0.5 input pair sized for offset and the 280/1.4 current sources.
-The extraction puts 96 to 103 fF of wiring on each summing node and 278 fF on each output.
+The OTA takes the largest share, mostly the 360/0.35 input pair, its 90 um tails and the 400/1.4 current sources.
+The extraction of 507601a puts 69 to 76 fF of wiring on each summing node and 318 to 322 fF on each output.
 
 .. image:: plots/imacyc_mdac_layout.png
 
