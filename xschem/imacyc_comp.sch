@@ -19,33 +19,51 @@ T {input and reference pairs} -40 0 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=MN1 L=0.3 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l1 lab=XA}
 C {lab_pin.sym} -20 100 0 1 {name=l2 lab=INP}
-C {lab_pin.sym} 20 130 0 0 {name=l3 lab=TAIL}
+C {lab_pin.sym} 20 130 0 0 {name=l3 lab=SINP}
 C {lab_pin.sym} 20 100 0 0 {name=l4 lab=VSS}
 T {offset against kickback} -40 180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 100 0 0 {name=MN2 L=0.3 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 70 0 0 {name=l5 lab=XA}
 C {lab_pin.sym} 380 100 0 1 {name=l6 lab=REFN}
-C {lab_pin.sym} 420 130 0 0 {name=l7 lab=TAIL}
+C {lab_pin.sym} 420 130 0 0 {name=l7 lab=SREFN}
 C {lab_pin.sym} 420 100 0 0 {name=l8 lab=VSS}
 T {same as MN1} 360 180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 100 0 0 {name=MN3 L=0.3 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 70 0 0 {name=l9 lab=XB}
 C {lab_pin.sym} 780 100 0 1 {name=l10 lab=INN}
-C {lab_pin.sym} 820 130 0 0 {name=l11 lab=TAIL}
+C {lab_pin.sym} 820 130 0 0 {name=l11 lab=SINN}
 C {lab_pin.sym} 820 100 0 0 {name=l12 lab=VSS}
 T {same as MN1} 760 180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 100 0 0 {name=MN4 L=0.3 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 70 0 0 {name=l13 lab=XB}
 C {lab_pin.sym} 1180 100 0 1 {name=l14 lab=REFP}
-C {lab_pin.sym} 1220 130 0 0 {name=l15 lab=TAIL}
+C {lab_pin.sym} 1220 130 0 0 {name=l15 lab=SREFP}
 C {lab_pin.sym} 1220 100 0 0 {name=l16 lab=VSS}
 T {same as MN1} 1160 180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=MN5 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 70 0 0 {name=l17 lab=TAIL}
-C {lab_pin.sym} 1580 100 0 1 {name=l18 lab=LATCH}
-C {lab_pin.sym} 1620 130 0 0 {name=l19 lab=VSS}
-C {lab_pin.sym} 1620 100 0 0 {name=l20 lab=VSS}
-T {tail switch} 1560 180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=MN5 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 70 0 0 {name=l113 lab=SINP}
+C {lab_pin.sym} 1580 100 0 1 {name=l114 lab=LATCH}
+C {lab_pin.sym} 1620 130 0 0 {name=l115 lab=VSS}
+C {lab_pin.sym} 1620 100 0 0 {name=l116 lab=VSS}
+T {source degeneration, about 3 kOhm: the threshold stops following the inputs' common mode} 1560 180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=MN14 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 70 0 0 {name=l117 lab=SREFN}
+C {lab_pin.sym} 1980 100 0 1 {name=l118 lab=LATCH}
+C {lab_pin.sym} 2020 130 0 0 {name=l119 lab=VSS}
+C {lab_pin.sym} 2020 100 0 0 {name=l120 lab=VSS}
+T {same as MN5, under MN2} 1960 180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 100 0 0 {name=MN15 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 70 0 0 {name=l121 lab=SINN}
+C {lab_pin.sym} 2380 100 0 1 {name=l122 lab=LATCH}
+C {lab_pin.sym} 2420 130 0 0 {name=l123 lab=VSS}
+C {lab_pin.sym} 2420 100 0 0 {name=l124 lab=VSS}
+T {same as MN5, under MN3} 2360 180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 100 0 0 {name=MN16 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 70 0 0 {name=l125 lab=SREFP}
+C {lab_pin.sym} 2780 100 0 1 {name=l126 lab=LATCH}
+C {lab_pin.sym} 2820 130 0 0 {name=l127 lab=VSS}
+C {lab_pin.sym} 2820 100 0 0 {name=l128 lab=VSS}
+T {same as MN5, under MN4} 2760 180 0 0 0.15 0.15 {}
 T {regenerative latch} -40 360 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 460 0 0 {name=MN6 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 430 0 0 {name=l21 lab=OA}
