@@ -110,8 +110,9 @@ XLP1 p1 vcm nload w=1 n=6
 XLP1B p1b vcm vdda pload w=2 n=6
 XLP2 p2 vcm nload w=1 n=6
 XLP2B p2b vcm vdda pload w=2 n=6
-XLLATCH1 latch vcm nload w=4 n=2
-XLLATCH2 latch vdda vdda pload w=1 n=8
+* LATCH drives the two comparators themselves
+xlatchp vdda 0 vcm vcmi vcm vcm latch latchqp latchqpb imacyc_comp
+xlatchn vdda 0 vcm vcmi vcm vcm latch latchqn latchqnb imacyc_comp
 
 * period and supply as vectors for the measurements below
 VTC tc_node 0 {tc}
