@@ -128,7 +128,7 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(len(COMPARATORS)) as pool:
         thresholds = dict(zip(COMPARATORS, pool.map(search, COMPARATORS)))
 
-    # residue at the latch on either side of each threshold
+    # residue before the latch on either side of each threshold
     for comparator, threshold in thresholds.items():
         below = max(level for name, level in readings if name == comparator and level < threshold)
         above = min(level for name, level in readings if name == comparator and level > threshold)
