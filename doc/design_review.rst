@@ -266,10 +266,14 @@ the row says extracted, which means the drawn MDAC's extraction through its layo
      - In the converter the first decision changes near +-0.24 V rather than +-0.20 V, because of kickback into the
        open-loop OTA outputs when the comparators latch.
      - medium
-     - Not fixed. The comparator bench now ramps both ways (+-203 mV at tt) and reports hysteresis; with the inputs
-       fed through 100 kOhm and 150 fF it moves to +-216 mV.
-     - ``comp`` over 30 samples (27.0 mV worst). Redundancy covers the error; a bench driving the comparators from
-       the real MDAC is still to come.
+     - The cause was the comparator, not the kickback alone: at the decision the OTA outputs' common mode sits 35 to
+       42 mV below the taps', mostly from the MDAC's own switch-off at the fall of P2, and with one tail shared by
+       the input and reference pairs the threshold moved about 1.4 mV per mV of that difference. A 1/1 tail switch
+       under each input device now degenerates each pair on its own (inputs 35 mV low: +-205 against +-253 mV on
+       the comparator deck). The LATCH driver in the clock generator is twice as wide for the larger tail load.
+     - ``decision`` at every corner (row ``comparator_in_converter``): the comparators driven by the drawn MDAC
+       through the first cycle, each threshold found by bisection to 1 mV; 30.5 to 56.5 mV of error before the fix,
+       10.5 to 23.5 mV after. ``comp`` over 30 samples: 27.0 mV worst. ``tests/test_decision.py``.
    * - P1
      - The planned benches add up to about 400 CPU minutes.
      - high

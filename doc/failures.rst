@@ -94,6 +94,16 @@ Power-down leakage from short PMOS
 Tap difference 189 mV
    PD switches at both ends of the ladder had unequal resistance. A single wide NMOS at the VREFN end gives 199.1 mV.
 
+Comparator threshold moved with the output common mode
+   Driven by the drawn MDAC through the first cycle (``decision``), the comparators changed their decision at
+   +230.5 and -216.5 mV at tt and +256.5 and -242.5 mV at ss_hot, against 200 mV, while the comparator bench gave
+   +-203 mV. At the decision the outputs' common mode sits 35 to 42 mV below the taps', about 26 mV of it from the
+   MDAC's switch-off at the fall of P2 and 7 mV from the comparators' own kick, and the difference jumps by about
+   10% of the residue. With one tail under both pairs the threshold followed the common-mode difference by about
+   1.4 mV per mV (comparator deck with the inputs 35 mV low: +-253 mV). A 1/1 switch under each input device
+   degenerates each pair on its own: +-205 mV on the same deck, and 10.5 to 23.5 mV of error over the corners in
+   ``decision``. The four switches more than double the LATCH load, so the LATCH driver was widened.
+
 Comparator hysteresis of 10 mV
    The NAND SR latch loaded the StrongARM outputs differently depending on the stored bit. Inverters in front of a
    NOR latch removed it.
