@@ -279,6 +279,16 @@ proc unitcap {} {
     return $cd
 }
 
+# Kit high-resistance poly resistor, placed afterwards with getcell
+proc rescell {w l} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]] gen l $l guard 0
+    set cd [instance list celldef gen]
+    select cell gen
+    delete
+    return $cd
+}
+
 proc place {cd name x y} {
     box [g $x]um [g $y]um [g $x]um [g $y]um
     getcell $cd child 0 0

@@ -119,21 +119,21 @@ set y [band BN [expr {$y - 2.0}] 0 1.2 $boostn ATN 1]
 set y [band BP [expr {$y - 2.0}] 0 1.2 $boostp ATP 1]
 set y [band NB [expr {$y - 1.5}] 0 1.2 $nbias VSS]
 
-# Compensation capacitors, GN and GP to VSS, top plates down on metal 4;
+# Compensation capacitors, CN and CP to VSS, top plates down on metal 4;
 # eight units a net in four rows
 set unit [unitcap]
 set ccrows 4
 set yc [expr {$y - 1.5 - 1.375 - 1.34}]
 set count [dict create]
-foreach c {0 1 2 3} net {GN GP GP GN} {
+foreach c {0 1 2 3} net {CN CP CP CN} {
     for {set r 0} {$r < $ccrows} {incr r} {
-        set cap [expr {$net eq "GN" ? "CCN" : "CCP"}]
+        set cap [expr {$net eq "CN" ? "CCN" : "CCP"}]
         dict incr count $cap
         place $unit ${cap}_[dict get $count $cap] [expr {$c * 6.8}] [expr {$yc - $r * 3.9}]
     }
 }
-channel CC [expr {$yc - ($ccrows - 1) * 3.9 - 1.175 - 1.34 - 0.2 - 2.4}] {VSS GP GN}
-foreach c {0 1 2 3} net {GN GP GP GN} {
+channel CC [expr {$yc - ($ccrows - 1) * 3.9 - 1.175 - 1.34 - 0.2 - 4.0}] {VSS GP GN CP CN}
+foreach c {0 1 2 3} net {CN CP CP CN} {
     set x [expr {$c * 6.8}]
     rect m4 [expr {$x - 1.71}] [expr {$track(CC,$net) - 0.2}] [expr {$x + 0.25}] [expr {$yc + 0.98}]
     via via3 [expr {$x - 0.73}] $track(CC,$net)
@@ -146,6 +146,21 @@ foreach c {0 1 2 3} net {GN GP GP GN} {
     drop [expr {$x + 2.6}] $yc CC VSS
 }
 
+# Series resistors of the compensation, upright right of the capacitors;
+# the kit cell is centred on its origin with a metal 1 head at each end
+set rcell [rescell 0.35 13]
+set ycr [expr {$yc - 5.8}]
+foreach name {RZN RZP} top {GN GP} bottom {CN CP} xr {25.0 28.0} {
+    place $rcell $name $xr $ycr
+    set yh [expr {$ycr + 7.53}]
+    via via1 $xr $yh
+    path m2 0.3 $xr $yh [expr {$xr + 1.0}] $yh
+    drop [expr {$xr + 1.0}] $yh CC $top
+    set yl [expr {$ycr - 7.53}]
+    via via1 $xr $yl
+    drop $xr $yl CC $bottom
+}
+
 # One metal 4 line a net, all on the left where the bands start: outputs,
 # inputs and folding nodes nearest, each pair with a supply or TAIL between
 set nets {}
@@ -153,7 +168,7 @@ foreach key [array names track *,*] {
     if {![string match *,xs $key]} {dict lappend nets [lindex [split $key ,] 1] [lindex [split $key ,] 0]}
 }
 set order {OUTP VSS OUTN INP TAIL INN FN VDDA FP GN VCM GP SN SP VCP VBP AF1N AF2N AF1P AF2P
-    ATN ATP ADN ADP YN YP PDB CMC PD IP1 IP2 IN1 IN2}
+    ATN ATP ADN ADP YN YP PDB CMC PD IP1 IP2 IN1 IN2 CN CP}
 foreach net [dict keys $nets] {
     if {$net ni $order} {error "$net has no place in the bus order"}
 }

@@ -168,9 +168,14 @@ C {lab_pin.sym} 1620 1575 0 0 {name=l95 lab=VSS}
 C {lab_pin.sym} 1620 1545 0 0 {name=l96 lab=VSS}
 T {clamp} 1560 1625 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1545 0 0 {name=CCN model=cap_mim_m3_1 W=2.35 L=2.35 MF=8 spiceprefix=X}
-C {lab_pin.sym} 2000 1515 0 0 {name=l97 lab=GN}
+C {lab_pin.sym} 2000 1515 0 0 {name=l97 lab=CN}
 C {lab_pin.sym} 2000 1575 0 0 {name=l98 lab=VSS}
 T {damps the boost loop; 8 units keep the flip-around margin at ss_cold with the faster main loop} 1960 1625 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2400 1545 0 0 {name=RZN W=0.35 L=13 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 1515 0 0 {name=l229 lab=GN}
+C {lab_pin.sym} 2400 1575 0 0 {name=l230 lab=CN}
+C {lab_pin.sym} 2380 1545 0 1 {name=l231 lab=VSS}
+T {about 13k at ss_cold with CCN: damps the booster and fold-node ring left by slewing; more costs flip-around margin} 2360 1625 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1865 0 0 {name=MA0P L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1895 0 0 {name=l99 lab=ATP}
 C {lab_pin.sym} -20 1865 0 1 {name=l100 lab=IN1}
@@ -232,9 +237,14 @@ C {lab_pin.sym} 1620 2215 0 0 {name=l137 lab=VSS}
 C {lab_pin.sym} 1620 2185 0 0 {name=l138 lab=VSS}
 T {clamp} 1560 2265 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 2185 0 0 {name=CCP model=cap_mim_m3_1 W=2.35 L=2.35 MF=8 spiceprefix=X}
-C {lab_pin.sym} 2000 2155 0 0 {name=l139 lab=GP}
+C {lab_pin.sym} 2000 2155 0 0 {name=l139 lab=CP}
 C {lab_pin.sym} 2000 2215 0 0 {name=l140 lab=VSS}
 T {damps the boost loop; 8 units keep the flip-around margin at ss_cold with the faster main loop} 1960 2265 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2400 2185 0 0 {name=RZP W=0.35 L=13 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 2155 0 0 {name=l232 lab=GP}
+C {lab_pin.sym} 2400 2215 0 0 {name=l233 lab=CP}
+C {lab_pin.sym} 2380 2185 0 1 {name=l234 lab=VSS}
+T {about 13k at ss_cold with CCP: damps the booster and fold-node ring left by slewing; more costs flip-around margin} 2360 2265 0 0 0.15 0.15 {}
 T {bias from the four currents} -40 2505 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2605 0 0 {name=MB1 L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2575 0 0 {name=l141 lab=IP1}
