@@ -337,12 +337,18 @@ Settling set by the input pair's gate
    M9), M5 at the ff_hot residue ends (39.8 mV in a scratch run, fixed with L = 0.35), the output common mode at
    0.885 V once M3 was too small for M4's share, and an LU.3 error with MB7 in five fingers.
 
-Fold-node ring at ss_cold (open)
-   With the new OTA, ss_cold still leaves 1.05 mV at 32 ns. A mode of the boosters and the fold node near 45 MHz,
-   excited by the fold node's swing while the OTA slews, rings at 7 mV at 20 ns and still -1.05 mV at 32 ns. Boosters
-   1.5 times as fast with 12 units of compensation gave 0.30 mV at 32 ns, but the ring's envelope was still 1.15 mV
-   at 28 ns, so the figure came from its phase; twice as fast cost the flip-around margin (53.4 deg). This is the
-   third recorded attempt at the row settling.
+Fold-node ring at ss_cold
+   With the resized OTA, ss_cold still left 1.05 mV at 32 ns (``settle``). A probe copy of the run showed a ring
+   near 45 MHz with a damping ratio of about 0.5 on the fold nodes and booster outputs, started by the fold nodes'
+   swing while the OTA slewed, and strongest on the side whose output falls to 0.45 V. The main loop was clean (71
+   deg at 51.6 MHz in ``loop``, also with the outputs 0.76 V apart), and more booster compensation only lowered the
+   ring's frequency, so it belongs to the booster and fold-node loop. Boosters 1.5 times as fast gave 0.30 mV at
+   32 ns only through the ring's phase (its envelope was still 1.15 mV at 28 ns), and twice as fast cost the
+   flip-around margin (53.4 deg). A kit poly resistor of about 13 kOhm in series with each booster compensation
+   capacitor damps it to a ratio of about 0.7: envelope 1.10, 0.41 and 0.15 mV at 24, 28 and 32 ns, settling
+   0.161 mV at ss_cold, 0.050 mV at ss_hot, 0.068 mV at tt and 0.029 mV at ff_hot, with the flip-around margin at
+   61.8 deg at ss_cold (20 kOhm left 60.9 deg). This was the third recorded attempt at the row settling, which is
+   now met.
 
 Cascode headroom at ff, 1.62 V and 85 C (open)
    At the crossed corner ff_hot_low the PMOS output cascode keeps 17 mV of saturation margin and the gain at the
