@@ -69,7 +69,7 @@ and the CMFB capacitors. The calibration coefficients live outside the analog bl
 Performance
 -----------
 
-Figures from the whole CI run on a fresh clone of commit 1c40e2a, with the drawn cells simulated from their
+Figures from the whole CI run on a fresh clone of commit cb87101, with the drawn cells simulated from their
 merged extraction and the other blocks from their schematics, unless a row names a single-bench run. Each names
 its bench and corner.
 
@@ -86,59 +86,63 @@ its bench and corner.
      - 12 clocks of 12 MHz
      -
    * - Effective bits, transistors
-     - 9.48 bit, SINAD 58.8 dB
+     - 9.40 bit, SINAD 58.3 dB
      - tt, 32-point sine at 15/32 of the sample rate, -0.5 dBFS (``sine``)
      - at least 8.8 bit
    * - Largest deviation from the end-point line
-     - 0.86 LSB
-     - ss_hot, eight DC levels (``levels``)
+     - 0.71 LSB
+     - ss_cold and ss_hot, eight DC levels (``levels``)
      - at most 2 LSB
    * - Active power
-     - 1.31 mW
+     - 1.65 mW
      - tt, converting (``power``)
      - at most 2.2 mW
    * - Residue settling 32 ns into amplify, and at the end of the hold
-     - 1.92 mV (open); 0.34 mV at ff_hot
-     - ss_hot, forced d = +1 amplify (``settle``)
+     - 0.163 mV; 0.028 mV at ff_hot
+     - ss_cold, forced d = +1 amplify (``settle``)
      - at most 0.6 mV
    * - Held residue against the residue that made it
-     - 4.2 mV (open)
+     - 0.89 mV (open); 0.25 mV at ss_hot
      - ff_hot (``settle``)
      - at most 0.3 mV (project row)
    * - Phase margin, differential and common-mode loops
-     - 61.8 and 81.6 deg
+     - 61.8 and 82.7 deg
      - ss_cold, flip-around and amplify (``loop``)
      - at least 60 deg
    * - OTA gain at the residue ends (outputs at 0.4 and 1.2 V)
-     - 74.2 dB
+     - 71.7 dB
      - ss_hot (``ota_op``)
      - at least 66 dB (project row)
    * - OTA input offset
-     - 2.37 mV, signed sigma 1.05 mV
+     - 3.53 mV
      - tt, worst of 30 mismatch samples (``ota_offset``)
      - at most 5 mV (project row)
    * - Comparator threshold error
      - 27.0 mV
      - tt, worst of 30 mismatch samples, schematic (``comp``)
      - at most 60 mV
+   * - Comparator threshold error in the converter
+     - 20.5 mV
+     - ff_hot, comparators driven by the drawn MDAC in the first cycle (``decision``)
+     - at most 60 mV (project row)
    * - Bias start-up
-     - 357 ns
+     - 370 ns
      - ss_cold, supply ramp and PD release (``startup``)
      - at most 500 ns
    * - Power-down current, analog supply
-     - 0.061 uA
+     - 0.059 uA
      - ff_hot, entered from a running conversion (``powerdown``)
      - at most 2 uA
    * - Early advance at the MDAC
-     - 1.16 ns
+     - 1.22 ns
      - ff_hot (``edges``)
      - at least 1 ns (project row)
    * - Largest gap between switch phases
-     - 3.19 ns (open)
+     - 2.46 ns
      - ss_cold, each switch at its own threshold (``phases``)
      - at most 2.5 ns (project row)
    * - First valid code after power-down release
-     - 1.833 us, at most 1 LSB from the code of a converter that never powered down
+     - 1.834 us, at most 1 LSB from the code of a converter that never powered down
      - every corner, four levels (``wake``)
      - at most 2 us, 4 LSB
 

@@ -28,30 +28,31 @@ simulated from their schematics.
 ## Results
 
 The figures below come from one whole CI run (`.ci/run`, which runs `signoff run` on both configurations) on a
-fresh clone of commit 1c40e2a, with the drawn cells simulated from their merged extraction, unless a row names a
+fresh clone of commit cb87101, with the drawn cells simulated from their merged extraction, unless a row names a
 single-bench run (`signoff sim signoff/imacyc.toml BENCH --corner C`). Rows not met, and parts not built yet, stand
 in `signoff/pending` with their reasons; both configurations end `SIGNOFF OPEN`.
 
 | Row | Figure (bench, corner) | Verdict |
 |---|---|---|
-| settling | 1.92 mV at ss_hot, 1.35 at ss_cold, 0.77 at tt, 0.34 at ff_hot (`settle`) | missed, open |
-| hold_shift | 2.1 to 4.2 mV, worst at ff_hot (`settle`) | missed, open |
-| pm_differential, pm_common_mode | at least 61.8 and 81.6 deg, ss_cold, flip-around and amplify (`loop`) | met |
-| ota_saturation, ota_saturation_ends, ota_gain_ends | at least 53.4 mV, 52.6 mV and 74.2 dB (`ota_op`, ss_cold, ff_hot, ss_hot) | met |
-| ota_offset | 2.37 mV worst of 30 at tt, signed sigma 1.05 mV (`ota_offset`) | met |
+| settling | 0.163 mV at ss_cold, 0.065 at tt, 0.055 at ss_hot, 0.028 at ff_hot (`settle`) | met; the MDAC configuration's row stays open until the bias, comparators, taps and sampler are drawn |
+| hold_shift | 0.89 mV at ff_hot, 0.82 at tt, 0.50 at ss_cold, 0.25 at ss_hot (`settle`) | missed, open |
+| pm_differential, pm_common_mode | at least 61.8 and 82.7 deg, ss_cold, flip-around and amplify (`loop`) | met |
+| ota_saturation, ota_saturation_ends, ota_gain_ends | at least 52.3 mV, 52.2 mV and 71.7 dB (`ota_op`, ss_cold, ss_cold, ss_hot) | met |
+| ota_offset | 3.53 mV worst of 30 at tt (`ota_offset`) | met |
 | comparator_threshold | 27.0 mV worst of 30 at tt (`comp`, schematic) | met |
-| bias_startup | 357 ns at ss_cold (`startup`) | met |
-| powerdown_current | 0.061 uA at ff_hot, each block on its own supply (`powerdown`) | met |
-| early_advance | 1.16 ns at ff_hot, 1.42 to 1.58 ns at the other corners (`edges`) | met |
+| comparator_in_converter | 20.5 mV at ff_hot, 11.5 to 17.5 mV at the other corners, comparators driven by the drawn MDAC (`decision`) | met |
+| bias_startup | 370 ns at ss_cold (`startup`) | met |
+| powerdown_current | 0.059 uA at ff_hot, each block on its own supply (`powerdown`) | met |
+| early_advance | 1.22 ns at ff_hot, 1.54 to 2.50 ns at the other corners (`edges`) | met |
 | dac_one_hot | 0 ns at every corner (`onehot`) | met |
-| switch_gap, switch_gap_max, switch_overlaps | 1.08 ns at ff_hot; 3.19 ns at ss_cold and 2.83 ns at ss_hot; 0 (`phases`) | gap_max missed, open |
-| switch_settling | 0.0001 mV (`switches`) | met |
-| wake_code, wake_time | at most 1 LSB and 1.833 us at every corner, four levels (`wake`) | met |
-| function_corners | 0.86 LSB at ss_hot, 0.43 to 0.71 LSB at the other corners (`levels`) | met |
-| sampling_path, flip_around, forced_residue, switch_phases | 1.63 mV, 5.18 mV, 7.69 mV, 0 (`levels`, worst corners) | met |
+| switch_gap, switch_gap_max, switch_overlaps | 1.06 ns at ff_hot; 2.46 ns at ss_cold; 0 (`phases`) | met |
+| switch_settling | 0.0002 mV (`switches`) | met |
+| wake_code, wake_time | at most 1 LSB and 1.834 us at every corner, four levels (`wake`) | met |
+| function_corners | 0.71 LSB at ss_cold and ss_hot, 0.57 at tt, 0 at ff_hot (`levels`) | met |
+| sampling_path, flip_around, forced_residue, switch_phases | 1.52 mV, 3.08 mV, 2.24 mV, 0 (`levels`, worst corners) | met |
 | clip_low, clip_high | 0 and 1023 at every corner (`levels`) | met |
-| active_power | 1.31 mW at tt (`power`) | met |
-| function_typical | 9.48 bit, SINAD 58.81 dB, 32-point sine at 15/32 fs, calibrated on the same transistors (`sine`, tt) | met |
+| active_power | 1.65 mW at tt (`power`) | met |
+| function_typical | 9.40 bit, SINAD 58.34 dB, 32-point sine at 15/32 fs, calibrated on the same transistors (`sine`, tt) | met |
 | DRC, LVS, layout fault | zero errors in Magic and KLayout, four cells matched, C2-on-B1 fault caught by LVS (`signoff/mdac.toml`) | met |
 
 The model, the calibration sequencer, its flow and their rows are not built yet (see `signoff/pending`). The
@@ -96,13 +97,15 @@ with `/usr/bin/time` on `signoff sim` with the machine shared:
 | edges | 4 | 182 to 207 s | 0.5 ns steps (453 s at tt with 0.1 ns steps, every edge within 20 ps) |
 | onehot | 4 | 150 s | ss_hot, reltol 1e-3 and 0.5 ns steps |
 | ota_offset | tt, 30 samples | 33 s in all | extracted OTA |
+| decision | 4 | 188 to 268 s | 14 short runs and an operating point |
 | levels | 4 | 1,705 s | tt, before the fingers were merged |
 | wake, sine, phases, power | 4, tt, 4, tt | not measured alone on this netlist | |
 
-The whole CI run of the results above (`.ci/run` on a fresh clone of 1c40e2a, 8 jobs) took 53 minutes of wall
-time and 392 CPU minutes, about twice the 200 CPU minutes it aims at; a run of 742c9c3, with the edge bench at
-reltol 1e-3, took 361, and one of 9a74184, before the mismatch fix of the merged netlists, 413. The levels, wake and sine benches need about 170
-simulated microseconds of the whole converter between them, which alone is 200 to 280 CPU minutes at that speed.
+The whole CI run of the results above (`.ci/run` on a fresh clone of cb87101, 8 jobs) took 65 minutes of wall
+time and 486 CPU minutes, about two and a half times the 200 CPU minutes it aims at. The run of 1c40e2a took 392;
+since then the `decision` bench (about 15 CPU minutes at four corners) came in and the OTA, the clock generator
+and the comparators changed, and the rest of the increase was not traced. The levels, wake and sine benches need about 170 simulated microseconds of the whole converter
+between them, which alone is 200 to 280 CPU minutes at its speed.
 
 ## Repository
 
