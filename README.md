@@ -87,23 +87,29 @@ The drawn cells are simulated from Magic's extraction with each device's paralle
 of the whole width (`make extract`, `tools/merge_fingers.py`), as their schematics write them; finger by finger
 the MDAC came to 483 devices against 157. Whole-converter runs use 2 ns steps and the options in
 `benches/fast.spice`, and cost 70 to 100 s of CPU per simulated microsecond, most of it in the clock generator and
-the controller's bridges (about 800 of the converter's 1,070 transistors). CPU times of single benches, measured
-with `/usr/bin/time` on `signoff sim` with the machine shared:
+the controller's bridges (about 800 of the converter's 1,070 transistors). The wall time of each bench in the whole
+CI run of the results above, from its run folder's first command to its last file (eight jobs at once, so each ran slower than it
+would alone; the command benches start several ngspice runs side by side):
 
-| Bench | Corners | CPU per corner | Condition |
+| Bench | Runs | Wall time of each run | All runs |
 |---|---|---|---|
-| settle | 4, in both configurations | 502 s | tt (909 s finger by finger) |
-| powerdown | ff_hot | 99 s | 1,432 s with zero-volt sense sources in series with VDDA |
-| edges | 4 | 182 to 207 s | 0.5 ns steps (453 s at tt with 0.1 ns steps, every edge within 20 ps) |
-| onehot | 4 | 150 s | ss_hot, reltol 1e-3 and 0.5 ns steps |
-| ota_offset | tt, 30 samples | 33 s in all | extracted OTA |
-| decision | 4 | 188 to 268 s | 14 short runs and an operating point |
-| levels | 4 | 1,705 s | tt, before the fingers were merged |
-| wake, sine, phases, power | 4, tt, 4, tt | not measured alone on this netlist | |
+| levels | 4 corners, 3 ngspice each | 1,374 to 1,622 s | 5,838 s |
+| wake | 4 corners, 2 ngspice each | 1,323 to 1,863 s | 5,926 s |
+| sine | tt, 5 ngspice | 1,908 s | 1,908 s |
+| settle | 4 corners in each configuration, 2 ngspice at a time | 620 to 681 s (imacyc), 329 to 348 s (mdac) | 3,986 s |
+| comp | tt, 30 mismatch samples | 72 to 100 s | 2,611 s |
+| switches | 4 corners | 520 to 546 s | 2,135 s |
+| edges | 4 corners | 340 to 355 s | 1,394 s |
+| phases | 4 corners | 278 to 387 s | 1,357 s |
+| power | tt | 782 s | 782 s |
+| onehot | 4 corners | 163 to 195 s | 713 s |
+| decision | 4 corners, 2 ngspice at a time | 139 to 194 s | 663 s |
+| powerdown | ff_hot | 206 s | 206 s |
+| startup, loop, ota_op, ota_offset, controller | 4, 4, 4, 30 samples, 1 | under 30 s | 291 s |
 
 The whole CI run of the results above (`.ci/run` on a fresh clone of cb87101, 8 jobs) took 65 minutes of wall
 time and 486 CPU minutes, about two and a half times the 200 CPU minutes it aims at. The run of 1c40e2a took 392;
-since then the `decision` bench (about 15 CPU minutes at four corners) came in and the OTA, the clock generator
+since then the `decision` bench (188 to 268 s of CPU a corner, run alone) came in and the OTA, the clock generator
 and the comparators changed, and the rest of the increase was not traced. The levels, wake and sine benches need about 170 simulated microseconds of the whole converter
 between them, which alone is 200 to 280 CPU minutes at its speed.
 
