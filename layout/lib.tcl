@@ -74,17 +74,21 @@ proc mos {name model w l nf x yedge side} {
     finger $name $model $w $l $nf $x $yedge $side
 }
 
-# Kit cell for one parameter set: its name and width
-proc kitcell {model w l nf side} {
-    if {$side eq "bottom"} {set tc 0; set bc 1} else {set tc 1; set bc 0}
+# Cell of a kit device from its generator, placed afterwards with getcell: its name and width
+proc gendef {device args} {
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$model gen w [expr {double($w) / $nf}] l $l nf $nf \
-        guard 0 topc $tc botc $bc
+    magic::gencell sky130::$device gen {*}$args
     set cd [instance list celldef gen]
     select cell gen
     set width [expr {[lindex [box values] 2] * 0.005}]
     delete
     return [list $cd $width]
+}
+
+# Kit cell for one parameter set: its name and width
+proc kitcell {model w l nf side} {
+    if {$side eq "bottom"} {set tc 0; set bc 1} else {set tc 1; set bc 0}
+    return [gendef sky130_fd_pr__$model w [expr {double($w) / $nf}] l $l nf $nf guard 0 topc $tc botc $bc]
 }
 
 proc finger {name model w l nf x yedge side} {
@@ -269,24 +273,14 @@ proc terminal {net chan {use ""}} {
     lappend ports [list $net $x $y]
 }
 
-# Unit MIM capacitor cell, placed afterwards with getcell
+# Unit MIM capacitor cell
 proc unitcap {} {
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 gen w 2.35 l 2.35 nx 1 ny 1
-    set cd [instance list celldef gen]
-    select cell gen
-    delete
-    return $cd
+    return [lindex [gendef sky130_fd_pr__cap_mim_m3_1 w 2.35 l 2.35 nx 1 ny 1] 0]
 }
 
-# Kit high-resistance poly resistor, placed afterwards with getcell
+# Kit high-resistance poly resistor
 proc rescell {w l} {
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]] gen l $l guard 0
-    set cd [instance list celldef gen]
-    select cell gen
-    delete
-    return $cd
+    return [lindex [gendef sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]] l $l guard 0] 0]
 }
 
 proc place {cd name x y} {
