@@ -13,6 +13,7 @@ SLOTS = (settle.Slot("reset", 2), settle.Slot("reset", 1), settle.Slot("sample",
 DECIDING = 4
 DECIDE_AFTER = 15e-9
 RESIDUE_BEFORE = 0.5e-9     # the residue is read this long before LATCH starts to rise at its driver's input
+LATCH_WINDOW = 3e-9         # LATCH must rise at the comparators within this time of the fall of P2
 
 NOMINAL = 0.2               # the specification's thresholds, plus and minus
 SPAN = 0.064                # searched either side of each nominal threshold, a little past the budget
@@ -75,9 +76,9 @@ def decision(record, true, complement, at, vdd):
 def latch_rise(record, edges, vdd):
     """LATCH's rise at the comparators that ends the flip-around."""
     end = edges[DECIDING][1]
-    rises = [time for time in waves.crossings(record["time"], record["latch"], vdd / 2) if end <= time < end + 3e-9]
+    rises = [time for time in waves.crossings(record["time"], record["latch"], vdd / 2) if end <= time < end + LATCH_WINDOW]
     if len(rises) != 1:
-        raise converter.SimulationError(f"{len(rises)} rises of LATCH within 3 ns of the fall of P2 at {end * 1e9:.1f} ns")
+        raise converter.SimulationError(f"{len(rises)} rises of LATCH within {LATCH_WINDOW * 1e9:.0f} ns of the fall of P2 at {end * 1e9:.1f} ns")
     return rises[0]
 
 
@@ -97,7 +98,7 @@ def simulate(level, values, netlist, folder, reference):
     name = f"level_{level * 1e3:+08.3f}mV".replace("+", "p").replace("-", "m")
     program = settle.Program(name, level, SLOTS)
     edges = settle.timing(SLOTS, values)
-    stop = edges[DECIDING][1] + DECIDE_AFTER
+    stop = edges[DECIDING][1] + LATCH_WINDOW + DECIDE_AFTER     # the decisions are read DECIDE_AFTER the latch
     text = settle.circuit(name, program, SLOTS, edges, values, netlist).replace("MDAC settling", "first decision", 1)
     probes = " ".join(PROBES)
     path = settle.run(folder, name, "\n".join([text, "", f".ic v(xmdac.cmc)={reference:.6f} v(outp)={values['vcm']} v(outn)={values['vcm']}",
