@@ -89,7 +89,7 @@ layout-plots: layout
 # takes 10 to 15 CPU minutes a corner. The comparator runs once without mismatch (--samples 0), because its row is a
 # 30-sample mismatch run.
 CROSSED_CORNERS := ss_cold_high ff_hot_low ff_cold ss_cold_rclow ff_hot_rchigh sf_typ fs_typ
-CROSSED_BENCHES := startup loop ota_op switches comp edges onehot
+CROSSED_BENCHES := startup loop ota_op switches comp edges onehot decision phases
 CROSSED_FLAGS_comp := --samples 0
 CROSSED_BLOCK_LOGS := $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CORNERS),build/crossed/$(bench)/$(corner).log))
 CROSSED_SETTLE_LOGS := $(foreach corner,$(CROSSED_CORNERS),build/crossed/settle/$(corner).log)

@@ -261,7 +261,8 @@ the row says extracted, which means the drawn MDAC's extraction through its layo
        at ff_hot). Open: a whole CI run took 392 CPU minutes on 1c40e2a and 486 on cb87101, with the ``decision`` bench added, because the whole converter costs about
        100 s of CPU per simulated microsecond and the levels, wake and sine benches need about 170 us. Looser step
        bounds, rshunt, itl4 and gmin changed neither the Newton iterations (5.8 per time point) nor the time; the
-       cost follows the device count, most of it in the clock generator (doc/failures.rst).
+       cost follows the device count, most of it in the clock generator. Device bypass and a looser charge
+       tolerance cut the time by a quarter and by a third but broke decisions in ``levels`` (doc/failures.rst).
    * - R27
      - In the converter the first decision changes near +-0.24 V rather than +-0.20 V, because of kickback into the
        open-loop OTA outputs when the comparators latch.

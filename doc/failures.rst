@@ -205,6 +205,15 @@ Whole-converter runs bound by device evaluation
    the controller's kit buffers 120 and the MDAC 157. With the earlier entries on run time above, this is the third
    recorded attempt at the CPU budget, which stays missed.
 
+   The options were tried once more on the netlists of b5e6a0a, on a 1.27 us copy of the ``power`` deck at tt
+   (127 s of CPU, 2,027 accepted and 399 rejected time points). Device bypass took 96 s and chgtol = 1e-13 took
+   81 s (1,105 and 46 time points), but both broke the converter: with bypass, ``levels`` at tt returned a word in
+   which one comparator pair read both above and below its thresholds, and with the looser charge tolerance
+   ``levels`` at ss_cold converted -0.77 V to code 137 and missed both clip rows, while the sampling error at tt
+   rose from 0.96 to 3.75 mV. The small device charges that chgtol governs are the comparators' and the sampler's,
+   so the default stays. xtrtol = 20 (93 s) is the setting that already misdecided at ss_cold; gear integration
+   (215 s) and the sparse solver in place of KLU (206 s) were slower, and abstol or vntol changed nothing.
+
 Power-down bench past its time limit
    In a whole run ``powerdown`` at ff_hot did not finish within 90 minutes, and alone it took 1,432 s of CPU for
    2 us, where other whole-converter runs need 70 to 100 s per microsecond. Scratch copies of its deck cut at 1 us
