@@ -42,7 +42,7 @@ set ptail {
 # across one gate channel, so INP and INN have one track each.
 proc pairrow {first} {
     set fingers {{DUM pfet_01v8_lvt 10 0.35 1 TAIL TAIL TAIL}}
-    for {set k 0} {$k < 36} {incr k} {
+    for {set k 0} {$k < 48} {incr k} {
         if {($k % 2 == 0) == ($first eq "A")} {
             lappend fingers [list M1 pfet_01v8_lvt 10 0.35 1 FN TAIL INP]
         } else {
@@ -64,34 +64,34 @@ set serial [dict create]
 
 # Boosters, each pair in its own well tied to its tail
 set boostn {
-    {MA1N pfet_01v8_lvt 32 1 4 AF1N ATN FN}
-    {MA2N pfet_01v8_lvt 32 1 4 AF2N ATN YN}
+    {MA1N pfet_01v8 20 1 2 AF1N ATN FN}
+    {MA2N pfet_01v8 20 1 2 AF2N ATN YN}
 }
 set boostp {
-    {MA2P pfet_01v8_lvt 32 1 4 AF2P ATP YN}
-    {MA1P pfet_01v8_lvt 32 1 4 AF1P ATP FP}
+    {MA2P pfet_01v8 20 1 2 AF2P ATP YN}
+    {MA1P pfet_01v8 20 1 2 AF1P ATP FP}
 }
 
 # NMOS: folding sinks and cascodes mirrored; output presets first, where the
 # output lines leave, then bias and power-down
 set nfold {
-    {MA3N nfet_01v8 32 1 4 AF1N VSS IP1}
-    {MA4N nfet_01v8 32 1 4 AF2N VSS IP1}
+    {MA3N nfet_01v8 44 2 4 AF1N VSS IP1}
+    {MA4N nfet_01v8 44 2 4 AF2N VSS IP1}
     {M3N nfet_01v8 240 1 30 FN VSS IP1}
     {M4N nfet_01v8 80 1 10 FN VSS CMC}
     {M5N nfet_01v8 120 0.35 24 OUTN FN GN}
     {M5P nfet_01v8 120 0.35 24 OUTP FP GP}
     {M4P nfet_01v8 80 1 10 FP VSS CMC}
     {M3P nfet_01v8 240 1 30 FP VSS IP1}
-    {MA4P nfet_01v8 32 1 4 AF2P VSS IP1}
-    {MA3P nfet_01v8 32 1 4 AF1P VSS IP1}
+    {MA4P nfet_01v8 44 2 4 AF2P VSS IP1}
+    {MA3P nfet_01v8 44 2 4 AF1P VSS IP1}
 }
 set nbias {
     {MD9 nfet_01v8_lvt 1 0.15 1 OUTP VCM PD}
     {MD11 nfet_01v8_lvt 1 0.15 1 OUTN VCM PD}
     {MDN nfet_01v8 1 0.15 1 GN VSS PD}
-    {MA5N nfet_01v8 8 0.5 1 GN AF1N IP2}
-    {MA6N nfet_01v8 8 0.5 1 ADN AF2N IP2}
+    {MA5N nfet_01v8 12 0.5 1 GN AF1N IP2}
+    {MA6N nfet_01v8 12 0.5 1 ADN AF2N IP2}
     {MB1 nfet_01v8 32 1 4 IP1 VSS IP1}
     {MB2 nfet_01v8 8.6 1 1 IP2 YN IP2}
     {MB3 nfet_01v8 5.2 4 1 YN VSS IP2}
@@ -100,8 +100,8 @@ set nbias {
     {MD2 nfet_01v8 0.5 0.15 1 PDB VSS PD}
     {MD3 nfet_01v8 1 0.15 1 IP1 VSS PD}
     {MD4 nfet_01v8 1 0.15 1 IP2 VSS PD}
-    {MA6P nfet_01v8 8 0.5 1 ADP AF2P IP2}
-    {MA5P nfet_01v8 8 0.5 1 GP AF1P IP2}
+    {MA6P nfet_01v8 12 0.5 1 ADP AF2P IP2}
+    {MA5P nfet_01v8 12 0.5 1 GP AF1P IP2}
     {MDP nfet_01v8 1 0.15 1 GP VSS PD}
 }
 

@@ -20,13 +20,13 @@ C {ipin.sym} -600 300 0 0 {name=p11 lab=IP2}
 C {ipin.sym} -600 330 0 0 {name=p12 lab=IN1}
 C {ipin.sym} -600 360 0 0 {name=p13 lab=IN2}
 T {input pair and tail} -40 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=M1 L=0.35 W=360 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=M1 L=0.35 W=480 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 130 0 0 {name=l1 lab=FN}
 C {lab_pin.sym} -20 100 0 1 {name=l2 lab=INP}
 C {lab_pin.sym} 20 70 0 0 {name=l3 lab=TAIL}
 C {lab_pin.sym} 20 100 0 0 {name=l4 lab=TAIL}
-T {weak inversion; 360/0.35 has half the gate load on X of 480/0.5, which set beta, and area enough for the offset row} -40 180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 100 0 0 {name=M2 L=0.35 W=360 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {weak inversion; 480/0.35 has two thirds the gate load on X of 480/0.5, which set beta, and puts the 5 mV offset row past 3 sigma (360/0.35 left 2.8)} -40 180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 100 0 0 {name=M2 L=0.35 W=480 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 130 0 0 {name=l5 lab=FP}
 C {lab_pin.sym} 380 100 0 1 {name=l6 lab=INN}
 C {lab_pin.sym} 420 70 0 0 {name=l7 lab=TAIL}
@@ -113,37 +113,37 @@ C {lab_pin.sym} -20 1225 0 1 {name=l58 lab=IN1}
 C {lab_pin.sym} 20 1195 0 0 {name=l59 lab=VDDA}
 C {lab_pin.sym} 20 1225 0 0 {name=l60 lab=VDDA}
 T {booster tail, units of MB4} -40 1305 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1225 0 0 {name=MA1N L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1225 0 0 {name=MA1N L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1255 0 0 {name=l61 lab=AF1N}
 C {lab_pin.sym} 380 1225 0 1 {name=l62 lab=FN}
 C {lab_pin.sym} 420 1195 0 0 {name=l63 lab=ATN}
 C {lab_pin.sym} 420 1225 0 0 {name=l64 lab=ATN}
-T {booster pair, area for offset} 360 1305 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1225 0 0 {name=MA2N L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {booster pair; standard Vt has half the mismatch of LVT per area, and 20 um keeps the LVT gm, so the boost loop is as fast} 360 1305 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1225 0 0 {name=MA2N L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1255 0 0 {name=l65 lab=AF2N}
 C {lab_pin.sym} 780 1225 0 1 {name=l66 lab=YN}
 C {lab_pin.sym} 820 1195 0 0 {name=l67 lab=ATN}
 C {lab_pin.sym} 820 1225 0 0 {name=l68 lab=ATN}
 T {matched to MA1, YN is the fold target} 760 1305 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1225 0 0 {name=MA3N L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1225 0 0 {name=MA3N L=2 W=44 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1195 0 0 {name=l69 lab=AF1N}
 C {lab_pin.sym} 1180 1225 0 1 {name=l70 lab=IP1}
 C {lab_pin.sym} 1220 1255 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 1220 1225 0 0 {name=l72 lab=VSS}
-T {units of MB1} 1160 1305 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1225 0 0 {name=MA4N L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {L = 2 for offset; 44 um carries what two MB1 units do, 4% more at tt} 1160 1305 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1225 0 0 {name=MA4N L=2 W=44 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1195 0 0 {name=l73 lab=AF2N}
 C {lab_pin.sym} 1580 1225 0 1 {name=l74 lab=IP1}
 C {lab_pin.sym} 1620 1255 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 1620 1225 0 0 {name=l76 lab=VSS}
-T {units of MB1} 1560 1305 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1545 0 0 {name=MA5N L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {matched to MA3} 1560 1305 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1545 0 0 {name=MA5N L=0.5 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1515 0 0 {name=l77 lab=GN}
 C {lab_pin.sym} -20 1545 0 1 {name=l78 lab=IP2}
 C {lab_pin.sym} 20 1575 0 0 {name=l79 lab=AF1N}
 C {lab_pin.sym} 20 1545 0 0 {name=l80 lab=VSS}
-T {8 um puts AF1 10 mV over YN, for the sinks at ss_cold} -40 1625 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1545 0 0 {name=MA6N L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {12 um lifts AF1 so that the longer MA3 and MA4 keep 50 mV at ss_cold} -40 1625 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1545 0 0 {name=MA6N L=0.5 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1515 0 0 {name=l81 lab=ADN}
 C {lab_pin.sym} 380 1545 0 1 {name=l82 lab=IP2}
 C {lab_pin.sym} 420 1575 0 0 {name=l83 lab=AF2N}
@@ -154,7 +154,7 @@ C {lab_pin.sym} 820 1575 0 0 {name=l85 lab=ADN}
 C {lab_pin.sym} 780 1545 0 1 {name=l86 lab=ADN}
 C {lab_pin.sym} 820 1515 0 0 {name=l87 lab=VDDA}
 C {lab_pin.sym} 820 1545 0 0 {name=l88 lab=VDDA}
-T {mirror load, area for offset} 760 1625 0 0 0.15 0.15 {}
+T {mirror load, area for offset; longer slows the settling tail} 760 1625 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1545 0 0 {name=MA8N L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 1575 0 0 {name=l89 lab=GN}
 C {lab_pin.sym} 1180 1545 0 1 {name=l90 lab=ADN}
@@ -182,37 +182,37 @@ C {lab_pin.sym} -20 1865 0 1 {name=l100 lab=IN1}
 C {lab_pin.sym} 20 1835 0 0 {name=l101 lab=VDDA}
 C {lab_pin.sym} 20 1865 0 0 {name=l102 lab=VDDA}
 T {booster tail, units of MB4} -40 1945 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1865 0 0 {name=MA1P L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1865 0 0 {name=MA1P L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1895 0 0 {name=l103 lab=AF1P}
 C {lab_pin.sym} 380 1865 0 1 {name=l104 lab=FP}
 C {lab_pin.sym} 420 1835 0 0 {name=l105 lab=ATP}
 C {lab_pin.sym} 420 1865 0 0 {name=l106 lab=ATP}
-T {booster pair, area for offset} 360 1945 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1865 0 0 {name=MA2P L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {booster pair; standard Vt has half the mismatch of LVT per area, and 20 um keeps the LVT gm, so the boost loop is as fast} 360 1945 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1865 0 0 {name=MA2P L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1895 0 0 {name=l107 lab=AF2P}
 C {lab_pin.sym} 780 1865 0 1 {name=l108 lab=YN}
 C {lab_pin.sym} 820 1835 0 0 {name=l109 lab=ATP}
 C {lab_pin.sym} 820 1865 0 0 {name=l110 lab=ATP}
 T {matched to MA1, YN is the fold target} 760 1945 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1865 0 0 {name=MA3P L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1865 0 0 {name=MA3P L=2 W=44 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1835 0 0 {name=l111 lab=AF1P}
 C {lab_pin.sym} 1180 1865 0 1 {name=l112 lab=IP1}
 C {lab_pin.sym} 1220 1895 0 0 {name=l113 lab=VSS}
 C {lab_pin.sym} 1220 1865 0 0 {name=l114 lab=VSS}
-T {units of MB1} 1160 1945 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1865 0 0 {name=MA4P L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {L = 2 for offset; 44 um carries what two MB1 units do, 4% more at tt} 1160 1945 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1865 0 0 {name=MA4P L=2 W=44 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1835 0 0 {name=l115 lab=AF2P}
 C {lab_pin.sym} 1580 1865 0 1 {name=l116 lab=IP1}
 C {lab_pin.sym} 1620 1895 0 0 {name=l117 lab=VSS}
 C {lab_pin.sym} 1620 1865 0 0 {name=l118 lab=VSS}
-T {units of MB1} 1560 1945 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2185 0 0 {name=MA5P L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {matched to MA3} 1560 1945 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2185 0 0 {name=MA5P L=0.5 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2155 0 0 {name=l119 lab=GP}
 C {lab_pin.sym} -20 2185 0 1 {name=l120 lab=IP2}
 C {lab_pin.sym} 20 2215 0 0 {name=l121 lab=AF1P}
 C {lab_pin.sym} 20 2185 0 0 {name=l122 lab=VSS}
-T {8 um puts AF1 10 mV over YN, for the sinks at ss_cold} -40 2265 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2185 0 0 {name=MA6P L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {12 um lifts AF1 so that the longer MA3 and MA4 keep 50 mV at ss_cold} -40 2265 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2185 0 0 {name=MA6P L=0.5 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 2155 0 0 {name=l123 lab=ADP}
 C {lab_pin.sym} 380 2185 0 1 {name=l124 lab=IP2}
 C {lab_pin.sym} 420 2215 0 0 {name=l125 lab=AF2P}
@@ -223,7 +223,7 @@ C {lab_pin.sym} 820 2215 0 0 {name=l127 lab=ADP}
 C {lab_pin.sym} 780 2185 0 1 {name=l128 lab=ADP}
 C {lab_pin.sym} 820 2155 0 0 {name=l129 lab=VDDA}
 C {lab_pin.sym} 820 2185 0 0 {name=l130 lab=VDDA}
-T {mirror load, area for offset} 760 2265 0 0 0.15 0.15 {}
+T {mirror load, area for offset; longer slows the settling tail} 760 2265 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2185 0 0 {name=MA8P L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 2215 0 0 {name=l131 lab=GP}
 C {lab_pin.sym} 1180 2185 0 1 {name=l132 lab=ADP}
