@@ -278,18 +278,18 @@ signoff/mdac.toml`` reports them. The other blocks are not drawn yet.
      - C1, C2, C3 of both sides as 118 single MIM units in one common-centroid array with a ring of dummies,
        the summing-node, bottom-plate, DAC and reset switches, the early-edge gating
    * - imacyc_ota
-     - 50,898 um2
+     - 57,215 um2
      - input pair interdigitated finger by finger with end dummies in its own ringed well, mirrored folding and
        output rows, boosters in ringed wells
    * - imacyc_cmfb
      - 8,067 um2
      - sense and refresh capacitors and their switches, mirrored about the output nets
    * - imacyc_mdac
-     - 101,800 um2
+     - 110,346 um2
      - the three leaves and their wiring, every port labelled on metal
 
-The OTA takes the largest share, mostly the 360/0.35 input pair, its 90 um tails and the 400/1.4 current sources.
-The extraction of a9752b9 puts 69 to 76 fF of wiring on each summing node and 318 to 322 fF on each output.
+The OTA takes the largest share, mostly the 480/0.35 input pair, its 90 um tails and the 400/1.4 current sources.
+The extraction of eeb344f puts 85 to 92 fF of wiring on each summing node and 328 to 332 fF on each output.
 
 .. image:: plots/imacyc_mdac_layout.png
 

@@ -195,12 +195,14 @@ the row says extracted, which means the drawn MDAC's extraction through its layo
      - OTA offset sigma 3.0 mV, worst 7.67 mV of 30, from the LVT input pair in moderate inversion.
      - medium
      - Input pair 480/0.5 in weak inversion, M9 280/1.4, booster pairs 32/1 and mirrors 10/2. For settling on the
-       drawn MDAC the pair is now 360/0.35, which halves its gate on the summing nodes.
-     - ``ota_offset`` over 30 samples at tt: 2.80 mV worst, signed sigma 1.30 mV with the 480/0.5 pair
-       (schematic); with the 360/0.35 pair 3.53 mV worst and signed sigma 1.79 mV on the extraction, so 5 mV now
-       lies 2.8 sigma out and the row's verdict can again depend on the seed. Open: the sinks M3 and M4 carry most
-       of the offset that is not the pair's (a scratch study with an ideal pair gave 0.82 mV, and 0.14 mV with sinks
-       of four times the area).
+       drawn MDAC the pair became 360/0.35, which brought the sigma back to 1.79 mV. Split by each device's
+       threshold sensitivity, 61% of the variance was the pair's, 21% the boosters' (their offset moves the fold
+       node, where the short pair's own output conductance turns it into current) and 12% the sinks M3. The pair
+       is now 480/0.35, the booster pairs standard-Vt 20/1, their sinks MA3/MA4 44/2 and MA5/MA6 12/0.5.
+     - ``ota_offset`` over 30 samples at tt on the extraction: 3.15 mV worst, signed sigma 1.57 mV, so 5 mV lies
+       3.2 sigma out (branch run of 97ee997; 3.53 mV and 1.79 mV before). It costs margin elsewhere at ss_cold:
+       flip-around phase margin 60.6 deg, settling 0.307 mV, start-up 385 ns (``loop``, ``settle``, ``startup``;
+       the whole run's figures are in the README).
    * - R19
      - Non-overlap was judged at VDD/2, and the stage's own T12XE and T3XE gating was in no bench.
      - medium

@@ -359,6 +359,20 @@ Fold-node ring at ss_cold
    61.8 deg at ss_cold (20 kOhm left 60.9 deg). This was the third recorded attempt at the row settling, which is
    now met.
 
+OTA offset from the boosters
+   A scratch study of the OTA offset with an ideal input pair had pointed at the sinks M3 (0.82 mV sigma left),
+   but an ideal pair has no output conductance. With the real pair at L = 0.35 the fold node's conductance is
+   0.14 of the pair's gm, so a booster's offset, which moves the fold node, comes back as current: the boosters
+   held 21% of the variance and the sinks 12% (threshold sensitivities of each device on a scratch deck at tt,
+   1.76 mV in all against 1.79 mV from 30 samples). Larger sinks failed their own way. At L = 2 their threshold
+   is 38 mV lower than that of the L = 1 mirror input, so the mirror ratio moved and M3 lost margin, and the whole
+   mirror family at L = 2 raised the booster loop gain until the flip-around margin fell to 40.9 deg at ss_cold.
+   A booster mirror at 10/4 kept the phase margin but left a slow tail, 1.64 mV of settling at ss_cold, which
+   ``loop`` cannot see. The fix is in the booster pair (standard Vt, 20/1, about half the mismatch of LVT for the
+   same gm), its sinks MA3/MA4 at 44/2 with MA5/MA6 at 12/0.5 to keep their margin at ss_cold, and the input pair
+   at 480/0.35: sigma 1.57 mV and worst 3.15 mV of 30, flip-around margin 60.6 deg and settling 0.307 mV at
+   ss_cold (branch runs of 97ee997, extracted).
+
 Cascode headroom at ff, 1.62 V and 85 C (open)
    At the crossed corner ff_hot_low the PMOS output cascode keeps 17 mV of saturation margin and the gain at the
    residue ends is 63.7 dB with the resized OTA (``ota_op``), against 50 mV and 66 dB. Driving MB10 from VBP as a
