@@ -154,57 +154,71 @@ Crossed corners
 The sign-off corners pair slow silicon with low supply and fast silicon with high supply. ``make crossed`` runs the
 block benches once more, outside CI, at the other combinations the supply and temperature ranges allow, with the
 passives against the transistors and at the skewed processes (``benches/crossed.toml``; drawn OTA, CMFB, stage and
-MDAC from their extraction). Start-up (at most 313 ns), both phase margins (at least 62.2 and 81.6 deg), the switches'
-settling and the one-hot DAC decode hold at all seven. Two rows that hold at the sign-off corners are missed, and
-settling and the held-residue shift are missed as at the sign-off corners. These are open items in
-``signoff/pending``.
+MDAC from their extraction). The run below was made on eeb344f for the benches that simulate the OTA (``loop``,
+``ota_op``, ``startup``, ``decision``, ``switches``, ``settle``) and on b5e6a0a, whose clock generator, comparators
+and switches are the same, for ``edges``, ``phases``, ``onehot`` and ``comp``. Start-up (at most 322 ns), both
+phase margins (at least 63.0 and 82.8 deg), the switches' settling, the one-hot DAC decode and the phase gaps hold
+at all seven. At ff, 1.62 V and 85 C the OTA misses its rows at the residue ends, and the settle bench stops there.
+The held-residue shift is missed as at the sign-off corners. These are open items in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 26 26 26
+   :widths: 20 18 13 13 14 22
 
    * - Crossing
      - OTA at the residue ends (``ota_op``)
      - Early advance (``edges``)
+     - Smallest gap (``phases``)
+     - Comparator error (``decision``)
      - Settling, held-residue shift (``settle``)
    * - ss, 1.98 V, -20 C
-     - 57.6 mV, 89.1 dB
-     - 0.92 ns, missed
-     - 0.98 mV, 2.76 mV
+     - 55.1 mV, 86.4 dB
+     - 1.40 ns
+     - 1.14 ns
+     - 13.5 mV
+     - 0.086 mV, 1.32 mV
    * - ff, 1.62 V, 85 C
-     - 10.3 mV, 65.3 dB, missed
-     - 1.72 ns
-     - 1.13 mV, 3.84 mV
+     - 17.0 mV, 64.0 dB, missed
+     - 1.78 ns
+     - 1.37 ns
+     - 24.5 mV
+     - stopped, output common mode 0.738 V
    * - ff, 1.98 V, -20 C
-     - 76.8 mV, 89.0 dB
-     - 1.04 ns
-     - 0.16 mV, 3.92 mV
+     - 75.0 mV, 86.2 dB
+     - 1.10 ns
+     - 1.06 ns
+     - 22.5 mV
+     - 0.017 mV, 1.62 mV
    * - ss, res and cap low, 1.62 V, -20 C
-     - 69.6 mV, 81.6 dB
-     - 1.42 ns
-     - 0.89 mV, 4.36 mV
+     - 69.3 mV, 78.7 dB
+     - 2.52 ns
+     - 1.80 ns
+     - 7.5 mV
+     - 0.058 mV, 0.51 mV
    * - ff, res and cap high, 1.98 V, 85 C
-     - 91.3 mV, 86.1 dB
-     - 1.16 ns
-     - 0.55 mV, 2.44 mV
+     - 80.5 mV, 82.7 dB
+     - 1.22 ns
+     - 1.06 ns
+     - 21.5 mV
+     - 0.042 mV, 0.96 mV
    * - sf, 1.8 V, 27 C
-     - 74.9 mV, 86.4 dB
-     - 1.74 ns
-     - 0.78 mV, 2.99 mV
+     - 74.8 mV, 83.5 dB
+     - 1.60 ns
+     - 1.53 ns
+     - 13.5 mV
+     - 0.083 mV, 1.14 mV
    * - fs, 1.8 V, 27 C
-     - 83.5 mV, 85.6 dB
-     - 1.46 ns
-     - 0.66 mV, 3.69 mV
+     - 79.0 mV, 82.3 dB
+     - 1.52 ns
+     - 1.48 ns
+     - 24.5 mV
+     - 0.094 mV, 0.79 mV
 
-At ff, 1.62 V and 85 C the PMOS output cascode keeps only 11 mV of its Vds above saturation with an output at
-1.19 V, while the current source below it has 110 mV spare, so the cascode bias has to move. At ss, 1.98 V and -20 C
-the early path slows more than the long-channel delay cells of the late chain. The whole list took 10,549 s of CPU.
-
-The table comes from the run before this release's OTA resize and clock-generator change, which were run again at
-three crossings only. With each late chain made of six clkdlybuf4s50 the early advance is 1.40 ns at ss, 1.98 V and
--20 C (``edges``), and the smallest gap between phases is 1.00 ns at ff, 1.98 V and -20 C (``phases``), with no
-margin left against its 1 ns. The resized OTA keeps 17 mV and 63.7 dB at ff, 1.62 V and 85 C (``ota_op``), still
-short of its rows.
+At ff, 1.62 V and 85 C the PMOS output cascode keeps only 17 mV of its Vds above saturation with an output at
+1.19 V, while the current source above it has about 110 mV spare, so the cascode bias has to move. The same
+corner leaves the output common mode far from VCM when the settle bench starts: 0.670 V in reset, still 0.738 V at
+the flip-around, where the bench requires 50 mV and stops. The comparator error is the decision bench's first-cycle
+threshold error without mismatch. The whole list took 13,148 s of CPU.
 
 Mismatch
 --------

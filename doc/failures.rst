@@ -373,6 +373,16 @@ OTA offset from the boosters
    at 480/0.35: sigma 1.57 mV and worst 3.15 mV of 30, flip-around margin 60.6 deg and settling 0.307 mV at
    ss_cold (branch runs of 97ee997, extracted).
 
+Top level compressed by the stage offset over mismatch (open)
+   In ``make mismatch`` on eeb344f (ff_hot, four samples), sample 3 calibrated with a stage offset of 12.0 mV at
+   the input and converted the eight levels with 142 or 143 codes between neighbours, except the last step, to
+   +0.77 V, which was 136: INL 5.29 LSB against the 2 LSB of ``function_corners``. Its flip-around error was
+   8.5 mV against 3.1 mV without mismatch. At +0.77 V the flip-around output is the input plus the stage's output
+   offset, and 0.77 V plus some 12 mV reaches the end of the OTA's 0.8 V range, where its gain falls. Samples with
+   offsets up to 8.9 mV (3a2860c) and 6.7 mV (eeb344f) kept INL within 1 LSB, so the margin runs out between 7 and
+   12 mV of stage offset. How much of that offset is the OTA's and how much the switches' charge was not split
+   yet; that split, and more output range at the top end, are the next steps.
+
 Cascode headroom at ff, 1.62 V and 85 C (open)
    At the crossed corner ff_hot_low the PMOS output cascode keeps 17 mV of saturation margin and the gain at the
    residue ends is 63.7 dB with the resized OTA (``ota_op``), against 50 mV and 66 dB. Driving MB10 from VBP as a

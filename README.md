@@ -65,7 +65,7 @@ crossed corners are in the datasheet.
 | `make sim` | converts the eight DC levels at tt on the transistors, after the three calibration conversions, and prints the codes |
 | `make layout` | draws the MDAC and its three leaves into `build/layout/` (Magic, about 1.5 minutes) |
 | `make extract` | extracts the four drawn cells (`signoff extract layout/extract.toml`) and writes the merged netlists that both configurations simulate into `build/merged/` |
-| `make crossed` | runs the block benches once more at the crossed corners of `benches/crossed.toml`, outside CI (about 176 CPU minutes) |
+| `make crossed` | runs the block benches once more at the crossed corners of `benches/crossed.toml`, outside CI (about 220 CPU minutes) |
 | `make mismatch` | runs the eight-level bench at ff_hot with device mismatch, nominal and four samples (`benches/mismatch.toml`), outside CI (about 25 CPU minutes a sample) |
 | `make test` | what CI runs: builds everything from source, runs the short tests, then `signoff run` whole on `signoff/mdac.toml` and `signoff/imacyc.toml`, and prints `signoff/pending` |
 
