@@ -69,7 +69,7 @@ and the CMFB capacitors. The calibration coefficients live outside the analog bl
 Performance
 -----------
 
-Figures from the whole CI run on a fresh clone of commit cb87101, with the drawn cells simulated from their
+Figures from the whole CI run on a fresh clone of commit cbcbd8f, with the drawn cells simulated from their
 merged extraction and the other blocks from their schematics, unless a row names a single-bench run. Each names
 its bench and corner.
 
@@ -86,35 +86,35 @@ its bench and corner.
      - 12 clocks of 12 MHz
      -
    * - Effective bits, transistors
-     - 9.40 bit, SINAD 58.3 dB
+     - 9.85 bit, SINAD 61.1 dB
      - tt, 32-point sine at 15/32 of the sample rate, -0.5 dBFS (``sine``)
      - at least 8.8 bit
    * - Largest deviation from the end-point line
-     - 0.71 LSB
-     - ss_cold and ss_hot, eight DC levels (``levels``)
+     - 0.86 LSB
+     - ff_hot, eight DC levels (``levels``)
      - at most 2 LSB
    * - Active power
-     - 1.65 mW
+     - 1.66 mW
      - tt, converting (``power``)
      - at most 2.2 mW
    * - Residue settling 32 ns into amplify, and at the end of the hold
-     - 0.163 mV; 0.028 mV at ff_hot
+     - 0.307 mV; 0.033 mV at ff_hot
      - ss_cold, forced d = +1 amplify (``settle``)
      - at most 0.6 mV
    * - Held residue against the residue that made it
-     - 0.89 mV (open); 0.25 mV at ss_hot
+     - 0.96 mV (open); 0.23 mV at ss_hot
      - ff_hot (``settle``)
      - at most 0.3 mV (project row)
    * - Phase margin, differential and common-mode loops
-     - 61.8 and 82.7 deg
+     - 60.6 and 82.7 deg
      - ss_cold, flip-around and amplify (``loop``)
      - at least 60 deg
    * - OTA gain at the residue ends (outputs at 0.4 and 1.2 V)
-     - 71.7 dB
+     - 71.9 dB
      - ss_hot (``ota_op``)
      - at least 66 dB (project row)
    * - OTA input offset
-     - 3.53 mV
+     - 3.15 mV, signed sigma 1.57 mV
      - tt, worst of 30 mismatch samples (``ota_offset``)
      - at most 5 mV (project row)
    * - Comparator threshold error
@@ -126,11 +126,11 @@ its bench and corner.
      - ff_hot, comparators driven by the drawn MDAC in the first cycle (``decision``)
      - at most 60 mV (project row)
    * - Bias start-up
-     - 370 ns
+     - 385 ns
      - ss_cold, supply ramp and PD release (``startup``)
      - at most 500 ns
    * - Power-down current, analog supply
-     - 0.059 uA
+     - 0.060 uA
      - ff_hot, entered from a running conversion (``powerdown``)
      - at most 2 uA
    * - Early advance at the MDAC
@@ -138,7 +138,7 @@ its bench and corner.
      - ff_hot (``edges``)
      - at least 1 ns (project row)
    * - Largest gap between switch phases
-     - 2.46 ns
+     - 2.52 ns (open); 2.35 ns at ss_hot
      - ss_cold, each switch at its own threshold (``phases``)
      - at most 2.5 ns (project row)
    * - First valid code after power-down release
@@ -155,10 +155,10 @@ The sign-off corners pair slow silicon with low supply and fast silicon with hig
 block benches once more, outside CI, at the other combinations the supply and temperature ranges allow, with the
 passives against the transistors and at the skewed processes (``benches/crossed.toml``; drawn OTA, CMFB, stage and
 MDAC from their extraction). The run below was made on eeb344f for the benches that simulate the OTA (``loop``,
-``ota_op``, ``startup``, ``decision``, ``switches``, ``settle``) and on b5e6a0a, whose clock generator, comparators
-and switches are the same, for ``edges``, ``phases``, ``onehot`` and ``comp``. Start-up (at most 322 ns), both
-phase margins (at least 63.0 and 82.8 deg), the switches' settling, the one-hot DAC decode and the phase gaps hold
-at all seven. At ff, 1.62 V and 85 C the OTA misses its rows at the residue ends, and the settle bench stops there.
+``ota_op``, ``startup``, ``decision``, ``switches``, ``settle``, ``phases``) and on b5e6a0a, whose clock
+generator, comparators and switches are the same, for ``edges``, ``onehot`` and ``comp``. Start-up (at most
+322 ns), both phase margins (at least 63.0 and 82.8 deg), the switches' settling, the one-hot DAC decode and the
+phase gaps (largest 2.47 ns, at ss with res and cap low) hold at all seven. At ff, 1.62 V and 85 C the OTA misses its rows at the residue ends, and the settle bench stops there.
 The held-residue shift is missed as at the sign-off corners. These are open items in ``signoff/pending``.
 
 .. list-table::
@@ -174,13 +174,13 @@ The held-residue shift is missed as at the sign-off corners. These are open item
    * - ss, 1.98 V, -20 C
      - 55.1 mV, 86.4 dB
      - 1.40 ns
-     - 1.14 ns
+     - 1.12 ns
      - 13.5 mV
      - 0.086 mV, 1.32 mV
    * - ff, 1.62 V, 85 C
      - 17.0 mV, 64.0 dB, missed
      - 1.78 ns
-     - 1.37 ns
+     - 1.52 ns
      - 24.5 mV
      - stopped, output common mode 0.738 V
    * - ff, 1.98 V, -20 C
@@ -192,7 +192,7 @@ The held-residue shift is missed as at the sign-off corners. These are open item
    * - ss, res and cap low, 1.62 V, -20 C
      - 69.3 mV, 78.7 dB
      - 2.52 ns
-     - 1.80 ns
+     - 1.78 ns
      - 7.5 mV
      - 0.058 mV, 0.51 mV
    * - ff, res and cap high, 1.98 V, 85 C
@@ -218,17 +218,18 @@ At ff, 1.62 V and 85 C the PMOS output cascode keeps only 17 mV of its Vds above
 1.19 V, while the current source above it has about 110 mV spare, so the cascode bias has to move. The same
 corner leaves the output common mode far from VCM when the settle bench starts: 0.670 V in reset, still 0.738 V at
 the flip-around, where the bench requires 50 mV and stops. The comparator error is the decision bench's first-cycle
-threshold error without mismatch. The whole list took 13,148 s of CPU.
+threshold error without mismatch. The whole list took 13,044 s of CPU.
 
 Mismatch
 --------
 
 ``make mismatch`` runs the eight-level bench at ff_hot with device mismatch, outside CI (``benches/mismatch.toml``).
 Each sample calibrates on its own forced conversions and converts the same eight levels. ff_hot is the corner where
-the forced first residues come closest to the end of the OTA's range. The run below was made on commit 3a2860c,
-before this release's OTA resize and clock-generator change, and took 7,698 s of CPU for the nominal run and four
-samples. Every calibration found its records in range, the forced residues stayed within 768 mV of zero against the
-OTA's 800 mV, and both ends of the range still reached codes 0 and 1023.
+the forced first residues come closest to the end of the OTA's range. The run below was made on commit eeb344f,
+whose circuits are those of this release, and took 7,561 s of CPU for the nominal run and four samples. Every
+calibration found its records in range, the forced residues stayed within 770 mV of zero against the OTA's
+800 mV, and both ends of the range still reached codes 0 and 1023. Sample 3 misses the 2 LSB of the eight-level
+row.
 
 .. list-table::
    :header-rows: 1
@@ -241,39 +242,42 @@ OTA's 800 mV, and both ends of the range still reached codes 0 and 1023.
      - Forced r1 (mV)
      - INL (LSB)
    * - nominal
-     - 1.95314
-     - 0.95
-     - 763.5 / 762.5
-     - -760.3 / +758.4
-     - 0.00
+     - 1.95321
+     - 0.94
+     - 763.6 / 762.6
+     - -759.7 / +759.3
+     - 0.86
    * - sample 1
-     - 1.95117
-     - 8.63
-     - 763.5 / 760.9
-     - -753.0 / +766.4
-     - 0.57
-   * - sample 2
-     - 1.95237
-     - 8.90
-     - 762.3 / 761.9
-     - -752.6 / +767.6
-     - 1.00
-   * - sample 3
-     - 1.95297
-     - -2.71
-     - 762.4 / 763.4
-     - -762.2 / +755.3
-     - 1.00
-   * - sample 4
-     - 1.95314
+     - 1.95236
+     - 6.71
+     - 761.9 / 762.1
+     - -753.3 / +765.7
      - 0.00
-     - 763.3 / 762.5
-     - -761.8 / +756.7
-     - 0.43
+   * - sample 2
+     - 1.95196
+     - -0.95
+     - 761.6 / 761.7
+     - -760.6 / +758.6
+     - 0.00
+   * - sample 3
+     - 1.95114
+     - 12.04
+     - 761.6 / 760.9
+     - -747.9 / +769.6
+     - 5.29, missed
+   * - sample 4
+     - 1.95166
+     - 1.76
+     - 761.4 / 761.3
+     - -758.5 / +760.2
+     - 1.00
 
-The stage offset that calibration finds reaches 8.9 mV at the input, above the 2.4 mV worst of the OTA's own
-mismatch run, because the sampling and summing-node switches and the capacitors add their own. Its only effect is
-a shift of the codes by up to about six LSB, and the forced residues keep 32 mV of margin at that offset.
+In sample 3 the codes of the eight levels step by 142 or 143, except the last step, to +0.77 V, which is 136.
+Its stage offset is 12.0 mV at the input and its flip-around error 8.5 mV, against 3.1 mV without mismatch. The
+flip-around output at +0.77 V is the input plus that offset, which reaches the end of the OTA's 0.8 V range, where
+its gain falls. The samples with offsets up to 6.7 mV here, and up to 8.9 mV in the run of 3a2860c, stayed within
+1 LSB. The stage offset comes out larger than the OTA's own (3.15 mV worst of 30, ``ota_offset``), and how much of
+it the switches' charge adds has not been split yet. This is an open item in ``signoff/pending``.
 
 Area
 ----

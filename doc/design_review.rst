@@ -260,7 +260,7 @@ the row says extracted, which means the drawn MDAC's extraction through its layo
        settle bench on the MDAC alone.
      - The README's run times. The drawn cells are now simulated with their fingers merged (``make extract``;
        ``settle`` at tt 909 to 502 s), and the power-down bench gives each block a supply of its own (1,432 to 99 s
-       at ff_hot). Open: a whole CI run took 392 CPU minutes on 1c40e2a and 486 on cb87101, with the ``decision`` bench added, because the whole converter costs about
+       at ff_hot). Open: a whole CI run took 392 CPU minutes on 1c40e2a, 486 on cb87101 with the ``decision`` bench added, and 435 on cbcbd8f, because the whole converter costs about
        100 s of CPU per simulated microsecond and the levels, wake and sine benches need about 170 us. Looser step
        bounds, rshunt, itl4 and gmin changed neither the Newton iterations (5.8 per time point) nor the time; the
        cost follows the device count, most of it in the clock generator. Device bypass and a looser charge
