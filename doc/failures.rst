@@ -210,8 +210,7 @@ Whole-converter runs bound by device evaluation
    81 s (1,105 and 46 time points), but both broke the converter: with bypass, ``levels`` at tt returned a word in
    which one comparator pair read both above and below its thresholds, and with the looser charge tolerance
    ``levels`` at ss_cold converted -0.77 V to code 137 and missed both clip rows, while the sampling error at tt
-   rose from 0.96 to 3.75 mV. The small device charges that chgtol governs are the comparators' and the sampler's,
-   so the default stays. xtrtol = 20 (93 s) is the setting that already misdecided at ss_cold; gear integration
+   rose from 0.96 to 3.75 mV. Which devices' small charges matter was not traced, so the default stays. xtrtol = 20 (93 s) is the setting that already misdecided at ss_cold; gear integration
    (215 s) and the sparse solver in place of KLU (206 s) were slower, and abstol or vntol changed nothing.
 
 Power-down bench past its time limit
@@ -387,7 +386,17 @@ Cascode headroom at ff, 1.62 V and 85 C (open)
    At the crossed corner ff_hot_low the PMOS output cascode keeps 17 mV of saturation margin and the gain at the
    residue ends is 63.7 dB with the resized OTA (``ota_op``), against 50 mV and 66 dB. Driving MB10 from VBP as a
    replica of M9 in triode gave 43 mV for M7 and 63 mV for M9 there at best, but left M9 at 47 mV at ss_cold, and
-   a smaller MB10 let the bias collapse. None of these trials is in the release.
+   a smaller MB10 let the bias collapse. None of these trials is in the release. With the OTA of eeb344f the same
+   corner gives 17.0 mV and 64.0 dB, and the ``settle`` bench stops there: the output common mode is 0.670 V in
+   reset and still 0.738 V at the flip-around, outside the 50 mV the bench requires of a working OTA.
+
+Phase gap stretched by the OTA resize (open)
+   After the offset resize (97ee997) the whole run of 6a8ac7f gave 2.521 ns for ``switch_gap_max`` at ss_cold,
+   against 2.5 ns. The longest gap is from the B2 bottom-plate switch on OUTN (xmdac.xm113/xm16) turning off to the
+   T3V switch (xmdac.xm55) turning on, at one transition of the ``phases`` run; the same transition gave 2.399 ns
+   before. Each switch is judged against the level it passes, so the B2 gate's turn-off moves with the output the
+   new OTA leaves there. Not mended yet: a later B2 fall would also shorten the smallest gap, 1.06 ns at ff_hot
+   against 1 ns.
 
 Layout
    The kit generator's ``w`` is per finger, so it is passed W/nf. nf = 2 devices at L = 0.15 alternate their gate
