@@ -10,7 +10,7 @@ import subprocess
 
 import numpy
 
-from benches import converter, waves
+from benches import converter, ota_op, waves
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PARENT = ROOT / "build" / "xschem" / "imacyc_mdac.spice"
@@ -32,6 +32,7 @@ CLEARANCE = 1e-9
 FLAT = 30e-6
 FLAT_SPAN = 100e-9
 SAME_START = 10e-6          # both runs of a step must agree this closely where they part
+SHIFT_LIMIT = 0.1           # a steady state further from VCM than this is an OTA that does not work
 
 # Floating summing nodes gather numerical charge error with every time step. At reltol = 1e-5 and 0.2 ns steps a
 # long amplify crept by 85 uV over its 375 ns of extra phase at tt, so its final value was off and the amplify
@@ -282,10 +283,14 @@ def run(folder, name, text, output):
 
 
 def starting_point(program, values, netlist, folder):
-    """The CMFB's bias reference, from an operating point of the reset state.
+    """CMC and the outputs at the CMFB's steady state, from two operating points.
 
-    The sense capacitors leave CMC floating at DC, so the transient starts from CMC held at the CMFB's reference
-    and the outputs at VCM, which is the charge the refresh capacitors keep in steady state.
+    The sense capacitors leave CMC floating at DC. In steady state the refresh capacitors hold CMC at the mean
+    output less VCM plus the reference V(IP1), and the outputs sit where the OTA's currents balance, up to about
+    20 mV off VCM. We take that shift from the OTA and its bias with the same relation as a stand-in (ota_op's
+    fixture). A start at the reference itself leaves CMC off by the shift, and since the sense capacitors are
+    small against the M4 gates, the outputs then swing about fifteen times as far (180 mV at ff, 1.62 V, 85 C)
+    and the refresh takes several clocks to pull them back.
     """
     text = circuit("operating point", program, program.slots, timing(program.slots, values), values, netlist)
     path = run(folder, "op", "\n".join([text, "", ".control", "set num_threads=1", "op", "wrdata op.txt v(ip1)", ".endc", ".end", ""]), "op.txt")
@@ -295,13 +300,32 @@ def starting_point(program, values, netlist, folder):
         raise converter.SimulationError(f"no CMFB reference in {path}: {error}") from None
     if not 0.2 < reference < values["vdd"] - 0.2:
         raise converter.SimulationError(f"the CMFB reference sits at {reference:.3f} V: the bias did not start")
-    return reference
+
+    balance = "\n".join(["* imacyc OTA common-mode balance", f'.include "{os.environ["SIGNOFF_HEADER"]}"',
+                         f'.include "{os.environ["SIGNOFF_NETLIST"]}"', ota_op.FIXTURE, ".control", "set num_threads=1", "op",
+                         "let vbatv = v(ip1) - v(vcm)", "set vbv = $&vbatv", "alter vbat dc = $vbv", "op",
+                         "let common = (v(outp) + v(outn)) / 2", "wrdata common.txt common", ".endc", ".end", ""])
+    shift = common_mode_shift(run(folder, "balance", balance, "common.txt"), values["vcm"])
+    print(f"CMFB reference {reference:.4f} V, steady-state shift {shift * 1e3:+.1f} mV")
+    return reference + shift, values["vcm"] + shift
 
 
-def simulate(name, program, slots, edges, values, netlist, folder, reference):
+def common_mode_shift(path, vcm):
+    """Steady-state output common mode less VCM, from the balance run's operating point."""
+    try:
+        common = float(numpy.loadtxt(path, ndmin=2)[0, 1])
+    except (OSError, ValueError, IndexError) as error:
+        raise converter.SimulationError(f"no common mode in {path}: {error}") from None
+    if not abs(common - vcm) < SHIFT_LIMIT:
+        raise converter.SimulationError(f"the OTA's outputs balance at {common:.3f} V against VCM {vcm:.3f} V: the OTA or its bias is not working")
+    return common - vcm
+
+
+def simulate(name, program, slots, edges, values, netlist, folder, initial):
     text = circuit(name, program, slots, edges, values, netlist)
     probes = " ".join(PROBES)
-    path = run(folder, name, "\n".join([text, "", f".ic v(xmdac.cmc)={reference:.6f} v(outp)={values['vcm']} v(outn)={values['vcm']}",
+    control, common = initial
+    path = run(folder, name, "\n".join([text, "", f".ic v(xmdac.cmc)={control:.6f} v(outp)={common:.6f} v(outn)={common:.6f}",
                                        OPTIONS, f".tran {PRINT_STEP:.3g} {edges[-1][1]:.6e} 0 {MAX_STEP:.3g}", ".control", "set num_threads=1",
                                        f"save {probes}", "run", f"wrdata probes.txt {probes}", ".endc", ".end", ""]), "probes.txt")
     record = converter.read_waves(path, PROBES, f"run {name}")
@@ -381,17 +405,16 @@ def main():
     plans = {program.name: program for program in programs(values["vrefp"] - values["vrefn"])}
     for program in plans.values():
         check_program(program)
-    reference = starting_point(next(iter(plans.values())), values, netlist, folder)
+    initial = starting_point(next(iter(plans.values())), values, netlist, folder)
 
     def conversion(program):
         edges = timing(program.slots, values)
-        return edges, simulate(program.name.replace(" ", "_"), program, program.slots, edges, values, netlist, folder, reference)
+        return edges, simulate(program.name.replace(" ", "_"), program, program.slots, edges, values, netlist, folder, initial)
 
     with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
         records = dict(zip(plans, pool.map(conversion, plans.values())))
 
-    # Residue and common mode where each half clock is read. The CMFB takes the reset clocks to pull the common
-    # mode in from the operating point, about 70 mV away at ss_hot.
+    # Residue and common mode where each half clock is read
     steps, shift = [], {}
     print("program, half clock, kind, d, residue (V), output common mode (V)")
     for name, program in plans.items():
@@ -413,7 +436,7 @@ def main():
         name, index, size = item
         program = plans[name]
         longer = timing(program.slots[:index + 1], values, longer=index)
-        return item, longer, simulate(f"{name.replace(' ', '_')}_long{index}", program, program.slots[:index + 1], longer, values, netlist, folder, reference)
+        return item, longer, simulate(f"{name.replace(' ', '_')}_long{index}", program, program.slots[:index + 1], longer, values, netlist, folder, initial)
 
     amplify, hold = {}, {}
     with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:

@@ -382,21 +382,37 @@ Top level compressed by the stage offset over mismatch (open)
    12 mV of stage offset. How much of that offset is the OTA's and how much the switches' charge was not split
    yet; that split, and more output range at the top end, are the next steps.
 
-Cascode headroom at ff, 1.62 V and 85 C (open)
-   At the crossed corner ff_hot_low the PMOS output cascode keeps 17 mV of saturation margin and the gain at the
-   residue ends is 63.7 dB with the resized OTA (``ota_op``), against 50 mV and 66 dB. Driving MB10 from VBP as a
-   replica of M9 in triode gave 43 mV for M7 and 63 mV for M9 there at best, but left M9 at 47 mV at ss_cold, and
-   a smaller MB10 let the bias collapse. None of these trials is in the release. With the OTA of eeb344f the same
-   corner gives 17.0 mV and 64.0 dB, and the ``settle`` bench stops there: the output common mode is 0.670 V in
-   reset and still 0.738 V at the flip-around, outside the 50 mV the bench requires of a working OTA.
+Cascode headroom at ff, 1.62 V and 85 C
+   At the crossed corner ff_hot_low the PMOS output cascode M7 kept 17 mV of saturation margin and the gain at the
+   residue ends was 64.0 dB (``ota_op``, OTA of eeb344f), against 50 mV and 66 dB. At 1.62 V the two PMOS above a
+   1.2 V output share 0.42 V, and at ff and 85 C their Vdsat took 0.335 V of it (0.184 V for M7 at 200/1, 0.151 V
+   for M9), so only about 100 mV was left, of which the self-cascode bias gave M9 85 mV. Driving MB10 from VBP as a
+   replica of M9 in triode gave 43 mV for M7 and 63 mV for M9 there at best, but left M9 at 47 mV at ss_cold, and a
+   smaller MB10 let the bias collapse. The fix is a wider cascode, M7 at 480/1, which needs no more current, and
+   MB10 at 9/1 to split the headroom again: M7 67.8 mV and M9 90.3 mV at ff_hot_low, M9 57.6 mV at ss_cold, gain at
+   the ends 72.7 dB at ff_hot_low (``ota_op``, extracted). The wider cascode moved the flip-around margin at ss_cold
+   from 60.6 to 61.3 deg (``loop``). The case is kept as the rows ota_saturation_low_supply and
+   ota_gain_low_supply, which run ``ota_op`` with the supply at 1.62 V at every corner.
 
-Phase gap stretched by the OTA resize (open)
+Settle bench started away from the CMFB's steady state
+   With the OTA mended, ``settle`` still stopped at ff_hot_low: the output common mode was 0.670 V in reset and
+   0.738 V at the flip-around. The bench started with CMC at the CMFB's reference V(IP1) and the outputs at VCM,
+   but the steady state lies where the OTA's currents balance, 17.5 mV lower at that corner (3.3 mV higher at
+   ss_cold). The sense capacitors, about 90 fF against 1.3 pF of M4 gate on CMC, let the outputs swing about 15
+   times that offset before the refresh capacitors pulled them back, several clocks later. The bench now takes the
+   shift from the OTA and its bias with the CMFB's steady-state relation as a stand-in, the fixture of ``ota_op``,
+   and starts there. The common mode then stays within 43 mV of VCM at ff_hot_low, and settling is 0.060 mV there.
+
+Phase gap stretched by the OTA resize
    After the offset resize (97ee997) the whole run of 6a8ac7f gave 2.521 ns for ``switch_gap_max`` at ss_cold,
    against 2.5 ns. The longest gap is from the B2 bottom-plate switch on OUTN (xmdac.xm113/xm16) turning off to the
    T3V switch (xmdac.xm55) turning on, at one transition of the ``phases`` run; the same transition gave 2.399 ns
    before. Each switch is judged against the level it passes, so the B2 gate's turn-off moves with the output the
-   new OTA leaves there. Not mended yet: a later B2 fall would also shorten the smallest gap, 1.06 ns at ff_hot
-   against 1 ns.
+   new OTA leaves there. With the wider cascode M7 the same transition gives 2.388 ns and the largest gap is
+   2.454 ns, B2 on OUTP off to T3V on (``phases`` at ss_cold, extracted; 2.305 ns at ss_hot, 1.837 at tt, 1.280 at
+   ff_hot). The row is met again, but by 46 ps, and which move of the output level shortened the gap was not
+   traced. A trim of that gap in the clock generator stays the way to a real margin, and a later B2 fall would
+   also shorten the smallest gap, 1.06 ns at ff_hot against 1 ns.
 
 Layout
    The kit generator's ``w`` is per finger, so it is passed W/nf. nf = 2 devices at L = 0.15 alternate their gate

@@ -6,8 +6,8 @@ start imacyc_ota
 # halves over two bands to keep the bands short, then the bias devices
 set pvdd {
     {M9N_1 pfet_01v8 200 1.4 10 SN VDDA VBP}
-    {M7N pfet_01v8 200 1 10 OUTN SN VCP}
-    {M7P pfet_01v8 200 1 10 OUTP SP VCP}
+    {M7N pfet_01v8 480 1 24 OUTN SN VCP}
+    {M7P pfet_01v8 480 1 24 OUTP SP VCP}
     {M9P_1 pfet_01v8 200 1.4 10 SP VDDA VBP}
 }
 set pbias {
@@ -19,7 +19,7 @@ set pbias {
     {MD7 pfet_01v8 1 0.15 1 VBP VDDA PDB}
     {MD8 pfet_01v8 1 0.15 1 VCP VDDA PDB}
     {MB9 pfet_01v8 140 1 5 VCP YP VCP}
-    {MB10 pfet_01v8 6 1 2 YP VDDA VCP}
+    {MB10 pfet_01v8 9 1 2 YP VDDA VCP}
     {M9P_2 pfet_01v8 200 1.4 10 SP VDDA VBP}
 }
 set ptail {

@@ -1,10 +1,12 @@
 """Settle bench programs, step selection and hold shifts on known cases."""
 
+import pathlib
+import tempfile
 import unittest
 
 import numpy
 
-from benches import settle, waves
+from benches import converter, settle, waves
 
 NS = 1e-9
 VALUES = {"fclk": 12e6}
@@ -172,6 +174,25 @@ class Readings(unittest.TestCase):
         self.assertAlmostEqual(edges[5][1] - edges[5][0], 10 * HALF)
         self.assertAlmostEqual(edges[6][0], 15 * HALF)
         self.assertAlmostEqual(settle.read_time(self.plan.slots[5], edges[5]), 15 * HALF - 2 * NS)
+
+
+class Start(unittest.TestCase):
+    def shift(self, text, vcm=0.8):
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "common.txt"
+            if text is not None:
+                path.write_text(text)
+            return settle.common_mode_shift(path, vcm)
+
+    def test_known_answer(self):
+        self.assertAlmostEqual(self.shift(" 0.000000e+00  7.825000e-01\n"), -0.0175)
+        self.assertAlmostEqual(self.shift(" 0.000000e+00  8.120000e-01\n"), 0.012)
+        self.assertAlmostEqual(self.shift(" 0.000000e+00  9.120000e-01\n", vcm=0.9), 0.012)
+
+    def test_no_balance_fails(self):
+        for text in (None, "", "0.0 garbled\n", "0.0\n", "0.0 nan\n", "0.0 0.62\n", "0.0 1.0\n"):
+            with self.subTest(text=text), self.assertRaises(converter.SimulationError):
+                self.shift(text)
 
 
 class Drives(unittest.TestCase):

@@ -63,12 +63,12 @@ C {lab_pin.sym} 780 460 0 1 {name=l26 lab=GN}
 C {lab_pin.sym} 820 490 0 0 {name=l27 lab=FN}
 C {lab_pin.sym} 820 460 0 0 {name=l28 lab=VSS}
 T {boosted; short and wide for 50 mV margin at 0.4 V out at ff_hot with 100 uA, and less gate for the booster to drive} 760 540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 460 0 0 {name=M7N L=1 W=200 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 460 0 0 {name=M7N L=1 W=480 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 490 0 0 {name=l29 lab=OUTN}
 C {lab_pin.sym} 1180 460 0 1 {name=l30 lab=VCP}
 C {lab_pin.sym} 1220 430 0 0 {name=l31 lab=SN}
 C {lab_pin.sym} 1220 460 0 0 {name=l32 lab=VDDA}
-T {low density for ro at 1.2 V out} 1160 540 0 0 0.15 0.15 {}
+T {wide for a low Vdsat, so M7 and M9 share the 0.42 V above 1.2 V out at 1.62 V with 50 mV each, ff and hot included} 1160 540 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 460 0 0 {name=M9N L=1.4 W=400 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 490 0 0 {name=l33 lab=SN}
 C {lab_pin.sym} 1580 460 0 1 {name=l34 lab=VBP}
@@ -93,12 +93,12 @@ C {lab_pin.sym} 780 780 0 1 {name=l46 lab=GP}
 C {lab_pin.sym} 820 810 0 0 {name=l47 lab=FP}
 C {lab_pin.sym} 820 780 0 0 {name=l48 lab=VSS}
 T {boosted; short and wide for 50 mV margin at 0.4 V out at ff_hot with 100 uA, and less gate for the booster to drive} 760 860 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 780 0 0 {name=M7P L=1 W=200 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 780 0 0 {name=M7P L=1 W=480 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 810 0 0 {name=l49 lab=OUTP}
 C {lab_pin.sym} 1180 780 0 1 {name=l50 lab=VCP}
 C {lab_pin.sym} 1220 750 0 0 {name=l51 lab=SP}
 C {lab_pin.sym} 1220 780 0 0 {name=l52 lab=VDDA}
-T {low density for ro at 1.2 V out} 1160 860 0 0 0.15 0.15 {}
+T {wide for a low Vdsat, so M7 and M9 share the 0.42 V above 1.2 V out at 1.62 V with 50 mV each, ff and hot included} 1160 860 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 780 0 0 {name=M9P L=1.4 W=400 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 810 0 0 {name=l53 lab=SP}
 C {lab_pin.sym} 1580 780 0 1 {name=l54 lab=VBP}
@@ -300,12 +300,12 @@ C {lab_pin.sym} 1180 2925 0 1 {name=l174 lab=VCP}
 C {lab_pin.sym} 1220 2895 0 0 {name=l175 lab=YP}
 C {lab_pin.sym} 1220 2925 0 0 {name=l176 lab=VDDA}
 T {wide, keeps MB8 in saturation at ss_hot} 1160 3005 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 2925 0 0 {name=MB10 L=1 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2925 0 0 {name=MB10 L=1 W=9 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 2955 0 0 {name=l177 lab=YP}
 C {lab_pin.sym} 1580 2925 0 1 {name=l178 lab=VCP}
 C {lab_pin.sym} 1620 2895 0 0 {name=l179 lab=VDDA}
 C {lab_pin.sym} 1620 2925 0 0 {name=l180 lab=VDDA}
-T {triode, M9 Vds 0.17 to 0.29 V, leaves M7 60 mV at 1.2 V out at ss_hot} 1560 3005 0 0 0.15 0.15 {}
+T {triode; sets the split of that headroom, M9 at least 57 mV at ss_cold and M7 67 mV at ff, 1.62 V, 85 C} 1560 3005 0 0 0.15 0.15 {}
 T {power-down clamps and output preset} -40 3185 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 3285 0 0 {name=MD1 L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 3315 0 0 {name=l181 lab=PDB}
