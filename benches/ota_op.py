@@ -71,8 +71,12 @@ def devices(netlist):
     return chosen
 
 
+# The stand-in's battery, set from the bias that a first operating point finds
+BALANCE = ["op", "let vbatv = v(ip1) - v(vcm)", "set vbv = $&vbatv", "alter vbat dc = $vbv"]
+
+
 def control(chosen, vcm, vcmi):
-    lines = [".control", "set num_threads=1", "op", "let vbatv = v(ip1) - v(vcm)", "set vbv = $&vbatv", "alter vbat dc = $vbv"]
+    lines = [".control", "set num_threads=1", *BALANCE]
     for name, level in LEVELS.items():
         lines += [f"alter vshp dc = {vcm - vcmi + level / 2}", f"alter vshn dc = {vcm - vcmi - level / 2}", "op",
                   f"echo level {name}", "print v(outp) v(outn)"]

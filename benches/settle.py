@@ -302,9 +302,8 @@ def starting_point(program, values, netlist, folder):
         raise converter.SimulationError(f"the CMFB reference sits at {reference:.3f} V: the bias did not start")
 
     balance = "\n".join(["* imacyc OTA common-mode balance", f'.include "{os.environ["SIGNOFF_HEADER"]}"',
-                         f'.include "{os.environ["SIGNOFF_NETLIST"]}"', ota_op.FIXTURE, ".control", "set num_threads=1", "op",
-                         "let vbatv = v(ip1) - v(vcm)", "set vbv = $&vbatv", "alter vbat dc = $vbv", "op",
-                         "let common = (v(outp) + v(outn)) / 2", "wrdata common.txt common", ".endc", ".end", ""])
+                         f'.include "{os.environ["SIGNOFF_NETLIST"]}"', ota_op.FIXTURE, ".control", "set num_threads=1",
+                         *ota_op.BALANCE, "op", "let common = (v(outp) + v(outn)) / 2", "wrdata common.txt common", ".endc", ".end", ""])
     shift = common_mode_shift(run(folder, "balance", balance, "common.txt"), values["vcm"])
     print(f"CMFB reference {reference:.4f} V, steady-state shift {shift * 1e3:+.1f} mV")
     return reference + shift, values["vcm"] + shift
