@@ -94,14 +94,15 @@ def read_decisions(path, edges, vdd, name):
     return decided, residue, taps
 
 
-def simulate(level, values, netlist, folder, reference):
+def simulate(level, values, netlist, folder, initial):
     name = f"level_{level * 1e3:+08.3f}mV".replace("+", "p").replace("-", "m")
     program = settle.Program(name, level, SLOTS)
     edges = settle.timing(SLOTS, values)
     stop = edges[DECIDING][1] + LATCH_WINDOW + DECIDE_AFTER     # the decisions are read DECIDE_AFTER the latch
     text = settle.circuit(name, program, SLOTS, edges, values, netlist).replace("MDAC settling", "first decision", 1)
     probes = " ".join(PROBES)
-    path = settle.run(folder, name, "\n".join([text, "", f".ic v(xmdac.cmc)={reference:.6f} v(outp)={values['vcm']} v(outn)={values['vcm']}",
+    control, common = initial
+    path = settle.run(folder, name, "\n".join([text, "", f".ic v(xmdac.cmc)={control:.6f} v(outp)={common:.6f} v(outn)={common:.6f}",
                                               OPTIONS, f".tran {PRINT_STEP:.3g} {stop:.6e} 0 {MAX_STEP:.3g}", ".control", "set num_threads=1",
                                               f"save {probes}", "run", f"wrdata probes.txt {probes}", ".endc", ".end", ""]), "probes.txt")
     return read_decisions(path, edges, values["vdd"], f"run {name}")
@@ -111,14 +112,14 @@ def main():
     values = converter.corner()
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/decision"))
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    reference = settle.starting_point(settle.Program("operating point", 0.0, SLOTS), values, netlist, folder)
+    initial = settle.starting_point(settle.Program("operating point", 0.0, SLOTS), values, netlist, folder)
     readings = {}
 
     def search(comparator):
         sign = COMPARATORS[comparator][2]
 
         def decide(level):
-            decided, residue, taps = simulate(level, values, netlist, folder, reference)
+            decided, residue, taps = simulate(level, values, netlist, folder, initial)
             readings[comparator, level] = (decided, residue, taps)
             print(f"{comparator}: input {level * 1e3:+8.3f} mV, residue before the latch {residue * 1e3:+8.3f} mV, "
                   f"taps {taps * 1e3:7.3f} mV, QP {int(decided['plus'])} QN {int(decided['minus'])}", flush=True)
