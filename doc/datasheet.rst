@@ -69,7 +69,7 @@ and the CMFB capacitors. The calibration coefficients live outside the analog bl
 Performance
 -----------
 
-Figures from the whole CI run on a fresh clone of commit cbcbd8f, with the drawn cells simulated from their
+Figures from the whole CI run on a fresh clone of commit c24eb05, with the drawn cells simulated from their
 merged extraction and the other blocks from their schematics, unless a row names a single-bench run. Each names
 its bench and corner.
 
@@ -86,8 +86,9 @@ its bench and corner.
      - 12 clocks of 12 MHz
      -
    * - Effective bits, transistors
-     - 9.85 bit, SINAD 61.1 dB
-     - tt, 32-point sine at 15/32 of the sample rate, -0.5 dBFS (``sine``)
+     - 9.73 bit, SINAD 60.4 dB
+     - tt, 32-point sine at 15/32 of the sample rate, -0.5 dBFS (``sine``); one code of the 32 moves it by up
+       to 0.4 bit
      - at least 8.8 bit
    * - Largest deviation from the end-point line
      - 0.86 LSB
@@ -98,23 +99,23 @@ its bench and corner.
      - tt, converting (``power``)
      - at most 2.2 mW
    * - Residue settling 32 ns into amplify, and at the end of the hold
-     - 0.307 mV; 0.033 mV at ff_hot
+     - 0.260 mV; 0.030 mV at ff_hot
      - ss_cold, forced d = +1 amplify (``settle``)
      - at most 0.6 mV
    * - Held residue against the residue that made it
-     - 0.96 mV (open); 0.23 mV at ss_hot
+     - 0.87 mV (open); 0.23 mV at ss_hot
      - ff_hot (``settle``)
      - at most 0.3 mV (project row)
    * - Phase margin, differential and common-mode loops
-     - 60.6 and 82.7 deg
+     - 61.3 and 84.2 deg
      - ss_cold, flip-around and amplify (``loop``)
      - at least 60 deg
    * - OTA gain at the residue ends (outputs at 0.4 and 1.2 V)
-     - 71.9 dB
-     - ss_hot (``ota_op``)
+     - 77.5 dB; 72.7 dB with the supply at 1.62 V
+     - ss_hot; ff and 85 C at 1.62 V (``ota_op``)
      - at least 66 dB (project row)
    * - OTA input offset
-     - 3.15 mV, signed sigma 1.57 mV
+     - 4.53 mV, signed sigma 1.85 mV
      - tt, worst of 30 mismatch samples (``ota_offset``)
      - at most 5 mV (project row)
    * - Comparator threshold error
@@ -122,7 +123,7 @@ its bench and corner.
      - tt, worst of 30 mismatch samples, schematic (``comp``)
      - at most 60 mV
    * - Comparator threshold error in the converter
-     - 20.5 mV
+     - 18.5 mV
      - ff_hot, comparators driven by the drawn MDAC in the first cycle (``decision``)
      - at most 60 mV (project row)
    * - Bias start-up
@@ -130,7 +131,7 @@ its bench and corner.
      - ss_cold, supply ramp and PD release (``startup``)
      - at most 500 ns
    * - Power-down current, analog supply
-     - 0.060 uA
+     - 0.069 uA
      - ff_hot, entered from a running conversion (``powerdown``)
      - at most 2 uA
    * - Early advance at the MDAC
@@ -138,7 +139,7 @@ its bench and corner.
      - ff_hot (``edges``)
      - at least 1 ns (project row)
    * - Largest gap between switch phases
-     - 2.52 ns (open); 2.35 ns at ss_hot
+     - 2.45 ns; 2.31 ns at ss_hot
      - ss_cold, each switch at its own threshold (``phases``)
      - at most 2.5 ns (project row)
    * - First valid code after power-down release
@@ -154,12 +155,12 @@ Crossed corners
 The sign-off corners pair slow silicon with low supply and fast silicon with high supply. ``make crossed`` runs the
 block benches once more, outside CI, at the other combinations the supply and temperature ranges allow, with the
 passives against the transistors and at the skewed processes (``benches/crossed.toml``; drawn OTA, CMFB, stage and
-MDAC from their extraction). The run below was made on eeb344f for the benches that simulate the OTA (``loop``,
-``ota_op``, ``startup``, ``decision``, ``switches``, ``settle``, ``phases``) and on b5e6a0a, whose clock
-generator, comparators and switches are the same, for ``edges``, ``onehot`` and ``comp``. Start-up (at most
-322 ns), both phase margins (at least 63.0 and 82.8 deg), the switches' settling, the one-hot DAC decode and the
-phase gaps (largest 2.47 ns, at ss with res and cap low) hold at all seven. At ff, 1.62 V and 85 C the OTA misses its rows at the residue ends, and the settle bench stops there.
-The held-residue shift is missed as at the sign-off corners. These are open items in ``signoff/pending``.
+MDAC from their extraction). The run below was made on the circuits and benches of c24eb05 and took 9,896 s of CPU.
+Start-up (at most 321 ns), both phase margins (at least 63.6 and 84.2 deg), the switches' settling, the one-hot
+DAC decode, the phase gaps and settling hold at all seven. The smallest gap is 1.001 ns at ff, 1.98 V, -20 C,
+against 1 ns, and the largest 2.487 ns at ss with res and cap low, against 2.5 ns, so both gap rows have almost no
+margin at the crossings. The held-residue shift is missed at every crossing, as at the sign-off corners, and stays
+an open item in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -172,53 +173,58 @@ The held-residue shift is missed as at the sign-off corners. These are open item
      - Comparator error (``decision``)
      - Settling, held-residue shift (``settle``)
    * - ss, 1.98 V, -20 C
-     - 55.1 mV, 86.4 dB
-     - 1.40 ns
-     - 1.12 ns
-     - 13.5 mV
-     - 0.086 mV, 1.32 mV
+     - 55.2 mV, 87.0 dB
+     - 1.42 ns
+     - 1.13 ns
+     - 10.5 mV
+     - 0.096 mV, 1.12 mV
    * - ff, 1.62 V, 85 C
-     - 17.0 mV, 64.0 dB, missed
+     - 65.4 mV, 72.7 dB
      - 1.78 ns
-     - 1.52 ns
-     - 24.5 mV
-     - stopped, output common mode 0.738 V
+     - 1.46 ns
+     - 21.5 mV
+     - 0.060 mV, 0.39 mV
    * - ff, 1.98 V, -20 C
-     - 75.0 mV, 86.2 dB
+     - 74.6 mV, 86.8 dB
      - 1.10 ns
-     - 1.06 ns
-     - 22.5 mV
-     - 0.017 mV, 1.62 mV
+     - 1.00 ns
+     - 19.5 mV
+     - 0.021 mV, 1.39 mV
    * - ss, res and cap low, 1.62 V, -20 C
-     - 69.3 mV, 78.7 dB
+     - 67.8 mV, 81.9 dB
      - 2.52 ns
      - 1.78 ns
-     - 7.5 mV
-     - 0.058 mV, 0.51 mV
+     - 8.5 mV
+     - 0.068 mV, 0.46 mV
    * - ff, res and cap high, 1.98 V, 85 C
-     - 80.5 mV, 82.7 dB
+     - 84.4 mV, 84.3 dB
      - 1.22 ns
      - 1.06 ns
-     - 21.5 mV
-     - 0.042 mV, 0.96 mV
+     - 18.5 mV
+     - 0.033 mV, 0.83 mV
    * - sf, 1.8 V, 27 C
-     - 74.8 mV, 83.5 dB
+     - 74.8 mV, 85.1 dB
      - 1.60 ns
      - 1.53 ns
-     - 13.5 mV
-     - 0.083 mV, 1.14 mV
+     - 12.5 mV
+     - 0.081 mV, 0.97 mV
    * - fs, 1.8 V, 27 C
-     - 79.0 mV, 82.3 dB
+     - 77.1 mV, 83.8 dB
      - 1.52 ns
-     - 1.48 ns
-     - 24.5 mV
-     - 0.094 mV, 0.79 mV
+     - 1.47 ns
+     - 21.5 mV
+     - 0.080 mV, 0.72 mV
 
-At ff, 1.62 V and 85 C the PMOS output cascode keeps only 17 mV of its Vds above saturation with an output at
-1.19 V, while the current source above it has about 110 mV spare, so the cascode bias has to move. The same
-corner leaves the output common mode far from VCM when the settle bench starts: 0.670 V in reset, still 0.738 V at
-the flip-around, where the bench requires 50 mV and stops. The comparator error is the decision bench's first-cycle
-threshold error without mismatch. The whole list took 13,044 s of CPU.
+The earlier run of this list, on eeb344f, failed at ff, 1.62 V and 85 C. There the PMOS output cascode kept only
+17 mV of its Vds above saturation with an output at 1.18 V and the gain at the residue ends fell to 64.0 dB,
+because at 1.62 V the cascode and the current source above it share 0.42 V and their Vdsat took 0.335 V of it.
+The cascode is now 480/1 instead of 200/1, and MB10 of its bias 9/1 instead of 6/1, which gives 67.8 mV to the
+cascode and 90.3 mV to the source there. The rows ota_saturation_low_supply and ota_gain_low_supply keep the case
+in CI by running ``ota_op`` at 1.62 V at every corner. The settle bench also stopped at that corner, because it
+started with CMC at the CMFB's reference and the outputs at VCM, while the steady state lay 17.5 mV lower, and the
+small sense capacitors against the M4 gates let the outputs swing about 15 times as far. It now starts from the
+steady state that the OTA and its bias give with the CMFB's relation as a stand-in. The comparator error is the
+decision bench's first-cycle threshold error without mismatch.
 
 Mismatch
 --------
@@ -276,7 +282,7 @@ In sample 3 the codes of the eight levels step by 142 or 143, except the last st
 Its stage offset is 12.0 mV at the input and its flip-around error 8.5 mV, against 3.1 mV without mismatch. The
 flip-around output at +0.77 V is the input plus that offset, which reaches the end of the OTA's 0.8 V range, where
 its gain falls. The samples with offsets up to 6.7 mV here, and up to 8.9 mV in the run of 3a2860c, stayed within
-1 LSB. The stage offset comes out larger than the OTA's own (3.15 mV worst of 30, ``ota_offset``), and how much of
+1 LSB. The stage offset comes out larger than the OTA's own (4.53 mV worst of 30, ``ota_offset``), and how much of
 it the switches' charge adds has not been split yet. This is an open item in ``signoff/pending``.
 
 Area

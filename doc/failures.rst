@@ -402,6 +402,8 @@ Settle bench started away from the CMFB's steady state
    times that offset before the refresh capacitors pulled them back, several clocks later. The bench now takes the
    shift from the OTA and its bias with the CMFB's steady-state relation as a stand-in, the fixture of ``ota_op``,
    and starts there. The common mode then stays within 43 mV of VCM at ff_hot_low, and settling is 0.060 mV there.
+   The ``decision`` bench takes its start from the same function and still passed the reference alone, so it
+   stopped at every corner of the first whole run of 5d4d43c; it now starts from the same steady state.
 
 Phase gap stretched by the OTA resize
    After the offset resize (97ee997) the whole run of 6a8ac7f gave 2.521 ns for ``switch_gap_max`` at ss_cold,

@@ -28,31 +28,32 @@ simulated from their schematics.
 ## Results
 
 The figures below come from one whole CI run (`.ci/run`, which runs `signoff run` on both configurations) on a
-fresh clone of commit cbcbd8f, with the drawn cells simulated from their merged extraction, unless a row names a
+fresh clone of commit c24eb05, with the drawn cells simulated from their merged extraction, unless a row names a
 single-bench run (`signoff sim signoff/imacyc.toml BENCH --corner C`). Rows not met, and parts not built yet, stand
 in `signoff/pending` with their reasons; both configurations end `SIGNOFF OPEN`.
 
 | Row | Figure (bench, corner) | Verdict |
 |---|---|---|
-| settling | 0.307 mV at ss_cold, 0.080 at tt, 0.057 at ss_hot, 0.033 at ff_hot (`settle`) | met; the MDAC configuration's row stays open until the bias, comparators, taps and sampler are drawn |
-| hold_shift | 0.96 mV at ff_hot, 0.89 at tt, 0.55 at ss_cold, 0.23 at ss_hot (`settle`) | missed, open |
-| pm_differential, pm_common_mode | at least 60.6 and 82.7 deg, ss_cold, flip-around and amplify (`loop`) | met |
-| ota_saturation, ota_saturation_ends, ota_gain_ends | at least 52.1 mV, 52.1 mV and 71.9 dB (`ota_op`, ss_cold, ss_cold, ss_hot) | met |
-| ota_offset | 3.15 mV worst of 30 at tt, signed sigma 1.57 mV, so 5 mV lies 3.2 sigma out (`ota_offset`) | met |
+| settling | 0.260 mV at ss_cold, 0.084 at tt, 0.131 at ss_hot, 0.030 at ff_hot (`settle`) | met; the MDAC configuration's row stays open until the bias, comparators, taps and sampler are drawn |
+| hold_shift | 0.87 mV at ff_hot, 0.77 at tt, 0.49 at ss_cold, 0.23 at ss_hot (`settle`) | missed, open |
+| pm_differential, pm_common_mode | at least 61.3 and 84.2 deg, ss_cold, flip-around and amplify (`loop`) | met |
+| ota_saturation, ota_saturation_ends, ota_gain_ends | at least 52.1 mV, 52.1 mV and 77.5 dB (`ota_op`, ss_cold, ss_cold, ss_hot) | met |
+| ota_saturation_low_supply, ota_gain_low_supply | at least 52.1 mV (ss_cold) and 72.7 dB (ff_hot at 1.62 V), each corner's process and temperature at 1.62 V (`ota_op`) | met |
+| ota_offset | 4.53 mV worst of 30 at tt, signed sigma 1.85 mV, so 5 mV lies 2.7 sigma out (`ota_offset`) | met |
 | comparator_threshold | 27.0 mV worst of 30 at tt (`comp`, schematic) | met |
-| comparator_in_converter | 20.5 mV at ff_hot, 11.5 to 17.5 mV at the other corners, comparators driven by the drawn MDAC (`decision`) | met |
+| comparator_in_converter | 18.5 mV at ff_hot, 9.5 to 15.5 mV at the other corners, comparators driven by the drawn MDAC (`decision`) | met |
 | bias_startup | 385 ns at ss_cold (`startup`) | met |
-| powerdown_current | 0.060 uA at ff_hot, each block on its own supply (`powerdown`) | met |
-| early_advance | 1.22 ns at ff_hot, 1.54 to 2.50 ns at the other corners (`edges`) | met |
+| powerdown_current | 0.069 uA at ff_hot, each block on its own supply (`powerdown`) | met |
+| early_advance | 1.22 ns at ff_hot, 1.56 to 2.52 ns at the other corners (`edges`) | met |
 | dac_one_hot | 0 ns at every corner (`onehot`) | met |
-| switch_gap, switch_gap_max, switch_overlaps | 1.06 ns at ff_hot; 2.52 ns at ss_cold, 2.35 ns at ss_hot; 0 (`phases`) | switch_gap and switch_overlaps met; switch_gap_max missed at ss_cold, open |
+| switch_gap, switch_gap_max, switch_overlaps | 1.06 ns at ff_hot; 2.45 ns at ss_cold, 2.31 ns at ss_hot; 0 (`phases`) | met |
 | switch_settling | 0.0002 mV (`switches`) | met |
 | wake_code, wake_time | at most 1 LSB and 1.834 us at every corner, four levels (`wake`) | met |
-| function_corners | 0.86 LSB at ff_hot, 0.71 at tt, ss_cold and ss_hot (`levels`) | met |
-| sampling_path, flip_around, forced_residue, switch_phases | 1.42 mV, 3.06 mV, 3.88 mV, 0 (`levels`, worst corners) | met |
+| function_corners | 0.86 LSB at ff_hot, 0.71 at tt and ss_hot, 0.57 at ss_cold (`levels`) | met |
+| sampling_path, flip_around, forced_residue, switch_phases | 1.47 mV, 3.18 mV, 3.84 mV, 0 (`levels`, worst corners) | met |
 | clip_low, clip_high | 0 and 1023 at every corner (`levels`) | met |
 | active_power | 1.66 mW at tt (`power`) | met |
-| function_typical | 9.85 bit, SINAD 61.07 dB, 32-point sine at 15/32 fs, calibrated on the same transistors (`sine`, tt) | met |
+| function_typical | 9.73 bit, SINAD 60.36 dB, 32-point sine at 15/32 fs, calibrated on the same transistors (`sine`, tt); one code of the 32 moves it by up to 0.4 bit | met |
 | DRC, LVS, layout fault | zero errors in Magic and KLayout, four cells matched, C2-on-B1 fault caught by LVS (`signoff/mdac.toml`) | met |
 
 The model, the calibration sequencer, its flow and their rows are not built yet (see `signoff/pending`). The
@@ -66,7 +67,7 @@ datasheet.
 | `make sim` | converts the eight DC levels at tt on the transistors, after the three calibration conversions, and prints the codes |
 | `make layout` | draws the MDAC and its three leaves into `build/layout/` (Magic, about 1.5 minutes) |
 | `make extract` | extracts the four drawn cells (`signoff extract layout/extract.toml`) and writes the merged netlists that both configurations simulate into `build/merged/` |
-| `make crossed` | runs the block benches once more at the crossed corners of `benches/crossed.toml`, outside CI (about 220 CPU minutes) |
+| `make crossed` | runs the block benches once more at the crossed corners of `benches/crossed.toml`, outside CI (about 165 CPU minutes on c24eb05) |
 | `make mismatch` | runs the eight-level bench at ff_hot with device mismatch, nominal and four samples (`benches/mismatch.toml`), outside CI (about 25 CPU minutes a sample, 126 CPU minutes on eeb344f) |
 | `make test` | what CI runs: builds everything from source, runs the short tests, then `signoff run` whole on `signoff/mdac.toml` and `signoff/imacyc.toml`, and prints `signoff/pending` |
 
@@ -94,24 +95,24 @@ would alone; the command benches start several ngspice runs side by side):
 
 | Bench | Runs | Wall time of each run | All runs |
 |---|---|---|---|
-| levels | 4 corners, 3 ngspice each | 1,460 to 1,750 s | 6,234 s |
-| wake | 4 corners, 2 ngspice each | 1,130 to 1,804 s | 5,306 s |
-| sine | tt, 5 ngspice | 2,142 s | 2,142 s |
-| settle | 4 corners in each configuration, 2 ngspice at a time | 534 to 574 s (imacyc), 221 to 243 s (mdac) | 3,174 s |
-| switches | 4 corners | 492 to 587 s | 2,195 s |
-| edges | 4 corners | 414 to 500 s | 1,820 s |
-| comp | tt, 30 mismatch samples | 44 to 92 s | 1,790 s |
-| phases | 4 corners | 387 to 511 s | 1,765 s |
-| decision | 4 corners, 2 ngspice at a time | 140 to 246 s | 829 s |
-| power | tt | 817 s | 817 s |
-| onehot | 4 corners | 164 to 190 s | 702 s |
-| powerdown | ff_hot | 146 s | 146 s |
-| startup, loop, ota_op, ota_offset, controller | 4, 4, 4, 30 samples, 1 | under 20 s | 220 s |
+| wake | 4 corners, 2 ngspice each | 1,353 to 1,927 s | 6,269 s |
+| levels | 4 corners, 3 ngspice each | 1,329 to 1,525 s | 5,693 s |
+| settle | 4 corners in each configuration, 2 ngspice at a time | 579 to 680 s (imacyc), 334 to 365 s (mdac) | 3,930 s |
+| comp | tt, 30 mismatch samples | 68 to 122 s | 2,705 s |
+| switches | 4 corners | 486 to 534 s | 2,030 s |
+| sine | tt, 5 ngspice | 1,955 s | 1,955 s |
+| edges | 4 corners | 344 to 382 s | 1,437 s |
+| phases | 4 corners | 292 to 402 s | 1,351 s |
+| power | tt | 755 s | 755 s |
+| onehot | 4 corners | 144 to 177 s | 640 s |
+| decision | 4 corners, 2 ngspice at a time | 145 to 160 s | 613 s |
+| powerdown | ff_hot | 217 s | 217 s |
+| startup, loop, ota_op, ota_offset, controller | 4, 4, 8 (4 corners at their own supply and at 1.62 V), 30 samples, 1 | under 35 s | 302 s |
 
-The whole CI run of the results above (`.ci/run` on a fresh clone of cbcbd8f, 8 jobs, while one or two ngspice runs
-of `make mismatch` and `make crossed` shared the machine for most of it) took 62 minutes of wall time and 435 CPU minutes
-(user 25,950 s, system 149 s), about twice the 200 CPU minutes it aims at (`ci_cpu_time` in `signoff/pending`).
-The run of 1c40e2a took 392 and that of cb87101 486. The levels, wake and sine benches need about 170 simulated
+The whole CI run of the results above (`.ci/run` on a fresh clone of c24eb05, 8 jobs, while `make crossed` ran
+three block benches or two settle runs beside it) took 64 minutes of wall time and 398 CPU minutes (user 23,719 s,
+system 133 s), about twice the 200 CPU minutes it aims at (`ci_cpu_time` in `signoff/pending`). The runs of
+cbcbd8f, 1c40e2a and cb87101 took 435, 392 and 486. The levels, wake and sine benches need about 170 simulated
 microseconds of the whole converter between them, which alone is 200 to 280 CPU minutes at its speed, and the
 option trials that would have cut it broke the converter's decisions (`doc/failures.rst`).
 
