@@ -294,10 +294,7 @@ def starting_point(program, values, netlist, folder):
     """
     text = circuit("operating point", program, program.slots, timing(program.slots, values), values, netlist)
     path = run(folder, "op", "\n".join([text, "", ".control", "set num_threads=1", "op", "wrdata op.txt v(ip1)", ".endc", ".end", ""]), "op.txt")
-    try:
-        reference = float(numpy.loadtxt(path, ndmin=2)[0, 1])
-    except (OSError, ValueError, IndexError) as error:
-        raise converter.SimulationError(f"no CMFB reference in {path}: {error}") from None
+    reference = operating_value(path, "CMFB reference")
     if not 0.2 < reference < values["vdd"] - 0.2:
         raise converter.SimulationError(f"the CMFB reference sits at {reference:.3f} V: the bias did not start")
 
@@ -309,12 +306,17 @@ def starting_point(program, values, netlist, folder):
     return reference + shift, values["vcm"] + shift
 
 
+def operating_value(path, what):
+    """The one value that an operating point wrote with wrdata."""
+    try:
+        return float(numpy.loadtxt(path, ndmin=2)[0, 1])
+    except (OSError, ValueError, IndexError) as error:
+        raise converter.SimulationError(f"no {what} in {path}: {error}") from None
+
+
 def common_mode_shift(path, vcm):
     """Steady-state output common mode less VCM, from the balance run's operating point."""
-    try:
-        common = float(numpy.loadtxt(path, ndmin=2)[0, 1])
-    except (OSError, ValueError, IndexError) as error:
-        raise converter.SimulationError(f"no common mode in {path}: {error}") from None
+    common = operating_value(path, "common mode")
     if not abs(common - vcm) < SHIFT_LIMIT:
         raise converter.SimulationError(f"the OTA's outputs balance at {common:.3f} V against VCM {vcm:.3f} V: the OTA or its bias is not working")
     return common - vcm
