@@ -289,8 +289,8 @@ def starting_point(program, values, netlist, folder):
     output less VCM plus the reference V(IP1), and the outputs sit where the OTA's currents balance, up to about
     20 mV off VCM. We take that shift from the OTA and its bias with the same relation as a stand-in (ota_op's
     fixture). A start at the reference itself leaves CMC off by the shift, and since the sense capacitors are
-    small against the M4 gates, the outputs then swing about fifteen times as far (180 mV at ff, 1.62 V, 85 C)
-    and the refresh takes several clocks to pull them back.
+    small against the M4 gates, the outputs then move several times as far (130 mV at the first reading at ff,
+    1.62 V, 85 C) and the refresh takes several clocks to pull them back.
     """
     text = circuit("operating point", program, program.slots, timing(program.slots, values), values, netlist)
     path = run(folder, "op", "\n".join([text, "", ".control", "set num_threads=1", "op", "wrdata op.txt v(ip1)", ".endc", ".end", ""]), "op.txt")

@@ -222,9 +222,9 @@ The cascode is now 480/1 instead of 200/1, and MB10 of its bias 9/1 instead of 6
 cascode and 90.3 mV to the source there. The rows ota_saturation_low_supply and ota_gain_low_supply keep the case
 in CI by running ``ota_op`` at 1.62 V at every corner. The settle bench also stopped at that corner, because it
 started with CMC at the CMFB's reference and the outputs at VCM, while the steady state lay 17.5 mV lower, and the
-small sense capacitors against the M4 gates let the outputs swing about 15 times as far. It now starts from the
-steady state that the OTA and its bias give with the CMFB's relation as a stand-in. The comparator error is the
-decision bench's first-cycle threshold error without mismatch.
+small sense capacitors against the M4 gates let the outputs move several times as far (130 mV in reset). It now
+starts from the steady state that the OTA and its bias give with the CMFB's relation as a stand-in. The comparator
+error is the decision bench's first-cycle threshold error without mismatch.
 
 Mismatch
 --------

@@ -398,8 +398,9 @@ Settle bench started away from the CMFB's steady state
    With the OTA mended, ``settle`` still stopped at ff_hot_low: the output common mode was 0.670 V in reset and
    0.738 V at the flip-around. The bench started with CMC at the CMFB's reference V(IP1) and the outputs at VCM,
    but the steady state lies where the OTA's currents balance, 17.5 mV lower at that corner (3.3 mV higher at
-   ss_cold). The sense capacitors, about 90 fF against 1.3 pF of M4 gate on CMC, let the outputs swing about 15
-   times that offset before the refresh capacitors pulled them back, several clocks later. The bench now takes the
+   ss_cold). The sense capacitors, about 90 fF against some 1.3 pF of M4 gate on CMC (estimated from the gate
+   area), let the outputs move several times that offset, 130 mV at the first reading, before the refresh
+   capacitors pulled them back, several clocks later. The bench now takes the
    shift from the OTA and its bias with the CMFB's steady-state relation as a stand-in, the fixture of ``ota_op``,
    and starts there. The common mode then stays within 43 mV of VCM at ff_hot_low, and settling is 0.060 mV there.
    The ``decision`` bench takes its start from the same function and still passed the reference alone, so it
