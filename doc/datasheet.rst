@@ -69,9 +69,9 @@ and the CMFB capacitors. The calibration coefficients live outside the analog bl
 Performance
 -----------
 
-Figures from the whole CI run on a fresh clone of commit c24eb05, with the drawn cells simulated from their
-merged extraction and the other blocks from their schematics, unless a row names a single-bench run. Each names
-its bench and corner.
+Figures from the whole CI run on a fresh clone of commit 6dac110 (the same as those of c24eb05), with the drawn
+cells simulated from their merged extraction and the other blocks from their schematics, unless a row names a
+single-bench run. Each names its bench and corner.
 
 .. list-table::
    :header-rows: 1

@@ -202,10 +202,11 @@ the row says extracted, which means the drawn MDAC's extraction through its layo
      - ``ota_offset`` over 30 samples at tt on the extraction: 3.15 mV worst, signed sigma 1.57 mV, so 5 mV lies
        3.2 sigma out (branch run of 97ee997; 3.53 mV and 1.79 mV before). It costs margin elsewhere at ss_cold:
        flip-around phase margin 60.6 deg, settling 0.307 mV, start-up 385 ns (``loop``, ``settle``, ``startup``;
-       the whole run's figures are in the README). After the wider cascode M7 of c24eb05 the redrawn OTA's
+       the whole run's figures are in the README). After the wider cascode M7 of 5d4d43c the redrawn OTA's
        extraction numbers its devices differently, so the 30 samples draw their mismatch onto other devices: 4.53 mV
        worst, signed sigma 1.85 mV, 5 mV at 2.7 sigma (CI run of c24eb05). On the schematic, whose order did not
-       change, the old and new cascode both give 3.12 mV worst and sigma 1.75 mV, so the change is the draw and
+       change, the old and new cascode both give 3.12 mV worst and sigma 1.75 mV (single-bench runs with
+       ``--schematic``), so the change is the draw and
        not the circuit, and the 3.2 sigma above was a favourable draw.
    * - R19
      - Non-overlap was judged at VDD/2, and the stage's own T12XE and T3XE gating was in no bench.

@@ -28,7 +28,7 @@ simulated from their schematics.
 ## Results
 
 The figures below come from one whole CI run (`.ci/run`, which runs `signoff run` on both configurations) on a
-fresh clone of commit c24eb05, with the drawn cells simulated from their merged extraction, unless a row names a
+fresh clone of commit 6dac110, with the drawn cells simulated from their merged extraction, unless a row names a
 single-bench run (`signoff sim signoff/imacyc.toml BENCH --corner C`). Rows not met, and parts not built yet, stand
 in `signoff/pending` with their reasons; both configurations end `SIGNOFF OPEN`.
 
@@ -95,26 +95,27 @@ would alone; the command benches start several ngspice runs side by side):
 
 | Bench | Runs | Wall time of each run | All runs |
 |---|---|---|---|
-| wake | 4 corners, 2 ngspice each | 1,353 to 1,927 s | 6,269 s |
-| levels | 4 corners, 3 ngspice each | 1,329 to 1,525 s | 5,693 s |
-| settle | 4 corners in each configuration, 2 ngspice at a time | 579 to 680 s (imacyc), 334 to 365 s (mdac) | 3,930 s |
-| comp | tt, 30 mismatch samples | 68 to 122 s | 2,705 s |
-| switches | 4 corners | 486 to 534 s | 2,030 s |
-| sine | tt, 5 ngspice | 1,955 s | 1,955 s |
-| edges | 4 corners | 344 to 382 s | 1,437 s |
-| phases | 4 corners | 292 to 402 s | 1,351 s |
-| power | tt | 755 s | 755 s |
-| onehot | 4 corners | 144 to 177 s | 640 s |
-| decision | 4 corners, 2 ngspice at a time | 145 to 160 s | 613 s |
-| powerdown | ff_hot | 217 s | 217 s |
-| startup, loop, ota_op, ota_offset, controller | 4, 4, 8 (4 corners at their own supply and at 1.62 V), 30 samples, 1 | under 35 s | 302 s |
+| wake | 4 corners, 2 ngspice each | 1,195 to 1,766 s | 5,731 s |
+| levels | 4 corners, 3 ngspice each | 1,175 to 1,621 s | 5,609 s |
+| settle | 4 corners in each configuration, 2 ngspice at a time | 556 to 686 s (imacyc), 266 to 317 s (mdac) | 3,590 s |
+| comp | tt, 30 mismatch samples | 52 to 122 s | 2,063 s |
+| sine | tt, 5 ngspice | 1,797 s | 1,797 s |
+| switches | 4 corners | 407 to 445 s | 1,700 s |
+| edges | 4 corners | 348 to 380 s | 1,468 s |
+| phases | 4 corners | 301 to 425 s | 1,416 s |
+| power | tt | 681 s | 681 s |
+| onehot | 4 corners | 134 to 156 s | 598 s |
+| decision | 4 corners, 2 ngspice at a time | 127 to 155 s | 568 s |
+| powerdown | ff_hot | 169 s | 169 s |
+| startup, loop, ota_op, ota_offset, controller | 4, 4, 8 (4 corners at their own supply and at 1.62 V), 30 samples, 1 | under 30 s | 287 s |
 
-The whole CI run of the results above (`.ci/run` on a fresh clone of c24eb05, 8 jobs, while `make crossed` ran
-three block benches or two settle runs beside it) took 64 minutes of wall time and 398 CPU minutes (user 23,719 s,
-system 133 s), about twice the 200 CPU minutes it aims at (`ci_cpu_time` in `signoff/pending`). The runs of
-cbcbd8f, 1c40e2a and cb87101 took 435, 392 and 486. The levels, wake and sine benches need about 170 simulated
-microseconds of the whole converter between them, which alone is 200 to 280 CPU minutes at its speed, and the
-option trials that would have cut it broke the converter's decisions (`doc/failures.rst`).
+The whole CI run of the results above (`.ci/run` on a fresh clone of 6dac110, 8 jobs, nothing else on the
+machine) took 59 minutes of wall time and 447 CPU minutes (user 26,700 s, system 149 s), about twice the 200 CPU
+minutes it aims at (`ci_cpu_time` in `signoff/pending`). A run of c24eb05, whose circuits and figures are the
+same, took 398 CPU minutes while `make crossed` shared the machine, so two runs of the same circuits differed by
+12% in CPU time. The runs of cbcbd8f, 1c40e2a and cb87101 took 435, 392 and 486. The levels, wake and sine benches need
+about 170 simulated microseconds of the whole converter between them, which alone is 200 to 280 CPU minutes at its
+speed, and the option trials that would have cut it broke the converter's decisions (`doc/failures.rst`).
 
 ## Repository
 
