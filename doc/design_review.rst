@@ -206,8 +206,8 @@ the row says extracted, which means the drawn MDAC's extraction through its layo
        extraction numbers its devices differently, so the 30 samples draw their mismatch onto other devices: 4.53 mV
        worst, signed sigma 1.85 mV, 5 mV at 2.7 sigma (CI run of c24eb05). On the schematic, whose order did not
        change, the old and new cascode both give 3.12 mV worst and sigma 1.75 mV (single-bench runs with
-       ``--schematic``), so the change is the draw and
-       not the circuit, and the 3.2 sigma above was a favourable draw.
+       ``--schematic``), so the change is the draw and not the circuit, and the 3.2 sigma above was a favourable
+       draw.
    * - R19
      - Non-overlap was judged at VDD/2, and the stage's own T12XE and T3XE gating was in no bench.
      - medium
