@@ -101,8 +101,7 @@ def simulate(level, values, netlist, folder, initial):
     stop = edges[DECIDING][1] + LATCH_WINDOW + DECIDE_AFTER     # the decisions are read DECIDE_AFTER the latch
     text = settle.circuit(name, program, SLOTS, edges, values, netlist).replace("MDAC settling", "first decision", 1)
     probes = " ".join(PROBES)
-    control, common = initial
-    path = settle.run(folder, name, "\n".join([text, "", f".ic v(xmdac.cmc)={control:.6f} v(outp)={common:.6f} v(outn)={common:.6f}",
+    path = settle.run(folder, name, "\n".join([text, "", settle.initial_conditions(initial),
                                               OPTIONS, f".tran {PRINT_STEP:.3g} {stop:.6e} 0 {MAX_STEP:.3g}", ".control", "set num_threads=1",
                                               f"save {probes}", "run", f"wrdata probes.txt {probes}", ".endc", ".end", ""]), "probes.txt")
     return read_decisions(path, edges, values["vdd"], f"run {name}")

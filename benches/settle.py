@@ -322,11 +322,16 @@ def common_mode_shift(path, vcm):
     return common - vcm
 
 
+def initial_conditions(initial):
+    """The .ic line that starts a transient at the steady state from starting_point."""
+    control, common = initial
+    return f".ic v(xmdac.cmc)={control:.6f} v(outp)={common:.6f} v(outn)={common:.6f}"
+
+
 def simulate(name, program, slots, edges, values, netlist, folder, initial):
     text = circuit(name, program, slots, edges, values, netlist)
     probes = " ".join(PROBES)
-    control, common = initial
-    path = run(folder, name, "\n".join([text, "", f".ic v(xmdac.cmc)={control:.6f} v(outp)={common:.6f} v(outn)={common:.6f}",
+    path = run(folder, name, "\n".join([text, "", initial_conditions(initial),
                                        OPTIONS, f".tran {PRINT_STEP:.3g} {edges[-1][1]:.6e} 0 {MAX_STEP:.3g}", ".control", "set num_threads=1",
                                        f"save {probes}", "run", f"wrdata probes.txt {probes}", ".endc", ".end", ""]), "probes.txt")
     record = converter.read_waves(path, PROBES, f"run {name}")

@@ -189,6 +189,10 @@ class Start(unittest.TestCase):
         self.assertAlmostEqual(self.shift(" 0.000000e+00  8.120000e-01\n"), 0.012)
         self.assertAlmostEqual(self.shift(" 0.000000e+00  9.120000e-01\n", vcm=0.9), 0.012)
 
+    def test_initial_conditions(self):
+        self.assertEqual(settle.initial_conditions((0.6033, 0.7825)),
+                         ".ic v(xmdac.cmc)=0.603300 v(outp)=0.782500 v(outn)=0.782500")
+
     def test_no_balance_fails(self):
         for text in (None, "", "0.0 garbled\n", "0.0\n", "0.0 nan\n", "0.0 0.62\n", "0.0 1.0\n"):
             with self.subTest(text=text), self.assertRaises(converter.SimulationError):
