@@ -19,6 +19,12 @@ SWITCH_LINES = {"t12v", "t12xe", "t3v", "t3xe", "rst", "rstb", "b1o", "b1ob", "b
 EARLY_LINES = {"t12v", "t3v", "t12xe", "t3xe"}
 SUPPLIES = {"0", "vdda", "vddd"}
 SHORTEST = 50e-12           # shorter overlaps are edge noise
+# The gaps are judged to tens of picoseconds, which the whole-converter options (converter.FAST) do not keep: with
+# XSPICE's truncation tolerance at 10 and reltol at 1e-3 together, the clock generator's edges at ss_cold came out up
+# to 0.6 ns late, and the largest gap read 2.566 ns against 1.961 ns at reltol = 1e-4, and moved by up to 0.3 ns
+# from one phase boundary to the next. Either tolerance at its tighter value alone gives the gaps within 15 ps of
+# reltol = 1e-4; this one took 5.3 CPU minutes at ss_cold against 1.7 with converter.FAST.
+TIMING = ".options klu reltol=1e-3\n"
 
 
 class PhaseError(converter.SimulationError):
@@ -203,7 +209,7 @@ def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/phases"))
     folder.mkdir(parents=True, exist_ok=True)
     run = converter.Run("phases", [converter.Conversion(LEVEL)])
-    text = converter.deck(run, values, folder, converter.FAST)
+    text = converter.deck(run, values, folder, TIMING)
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     top = re.search(r"(?im)^xdut\s+(.*?)\s+imacyc\s*$", text.replace("\n+", " "))
     if not top:

@@ -166,5 +166,16 @@ X5 xstage_t12p T12V VCMI VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
                             .replace("X5 xstage_t12p T12V", "X5 xstage_t12p OTHER"), ["vdda", "0", "t12v"])
 
 
+class Options(unittest.TestCase):
+    def test_timing_options(self):
+        """The gaps are read from a run whose XSPICE truncation tolerance stays at its default, unlike the code benches'."""
+        words = phases.TIMING.lower().split()
+        self.assertIn(".options", words)
+        self.assertFalse(any(word.startswith("xtrtol") for word in words))
+        reltol = [float(word.split("=")[1]) for word in words if word.startswith("reltol=")]
+        self.assertEqual(len(reltol), 1)
+        self.assertLessEqual(reltol[0], 1e-3)
+
+
 if __name__ == "__main__":
     unittest.main()
