@@ -309,6 +309,43 @@ Held residue: the P1 line and charge twins on the summing nodes
    source area, which put 20 to 30 fF more junction on XP and XN in the simulation (0.801 mV settling at tt with
    the areas set by hand).
 
+Held residue: the summing nodes' common mode and T12X's width (fourth attempt)
+   A fourth attempt at the row hold_shift reran the settle bench's own decks on the extraction with T12X's width
+   changed in the netlist (a scratch copy, every other device as drawn). The signed shifts of the forced-up, forced-
+   down and middle holds were +0.87, -0.22 and +0.04 mV at ff_hot with T12X at 16 um, as in ``settle``. At 1 um they
+   were -0.78, -0.87 and -0.77 mV: a part that T12X does not make. The summing nodes float from the fall of P2E to the
+   closing of T3X, and they end the hold higher than XP and the C3 top plates ended the amplify (probes at ff_hot: XP
+   69 to 76 mV and the top plates 55 mV higher with T12X at 1 um, 0 to 7 mV and 35 mV at 16 um). In the drawing XN and
+   the C3 top plate on its side carried 2.3 fF more to fixed nets than XP and its C3 top plate: XN's channel track in
+   the stage ran the whole width to MT12XN and MT3XN at the right of the switch row, where XP's stopped half way (4.31
+   against 2.67 fF to VSS, 3.38 against 2.40 fF to VCMI), and the parent's XN jog with its shield added about 0.8 fF.
+   That charge, taken from C3 with the common mode's move, predicts -0.76, -0.87 and -0.78 mV against the -0.78, -0.87
+   and -0.77 mV simulated. At 16 um T12X's own charge kept XP within 7 mV of its amplify level, so this part stayed
+   small; what T12X adds is its split, about 0.5 mV times d at ff_hot by the same estimate. The fix balances the
+   wiring and halves T12X: XP's track now runs as far as XN's, a 17 um metal-4 spur on XP runs beside the VSS strip in
+   the parent (P minus N from 2.35 to 0.11 fF in the extraction), and T12X is 8/0.15. ``settle`` on the extraction
+   gives 0.239 mV at ff_hot, 0.290 at ss_hot, 0.248 at tt and 0.068 at ss_cold, with settling 0.345 mV at ss_cold (was
+   0.260). A first trim, a metal-3 band along XP toward the switch row, also picked up 0.23 fF from T12V, whose step
+   at the start of the hold moved the residue by 1.2 to 2.2 mV; the spur in the parent sees no switch line. The cost
+   is phase margin: the flip-around loop at ss_cold has 60.2 deg (61.3 with T12X at 16 um; 59.6 at 6 um and 58.4 at 4
+   um, ``loop``), so T12X can go no narrower. The balance alone would leave T12X's split uncancelled (about 0.76 mV at
+   tt by the same estimate), and the half width alone missed at ss_hot (0.36 mV) and ff_hot (0.30 mV).
+   ``switch_gap_max`` at ss_cold read 2.566 ns after this change, which led to the next note.
+
+Phase gaps read from a run too loose for edge times
+   After the T12X change, ``phases`` at ss_cold gave 2.566 ns for ``switch_gap_max`` against 2.454 ns before, and the
+   longest gap moved between phase boundaries of the same run by up to 0.3 ns. The run used the code benches' options
+   (``benches/fast.spice``: XSPICE's truncation tolerance at 10 and reltol at 1e-3), which were checked for codes and
+   residues, never for edge times. Probing the T3V switch showed its gate line itself rising 0.25 ns later at one
+   boundary and 0.2 ns earlier at another from one run to the other. The same deck at reltol = 1e-4 gave 1.961 ns
+   (1.962 ns for the circuits before the change) and 1.636 ns for the smallest gap, against 1.832 ns; reltol = 1e-3
+   with the default truncation tolerance gave 1.974 and 1.653 ns, and xtrtol = 10 with reltol = 1e-4 1.960 and 1.647
+   ns. So the gaps of every earlier ``phases`` run, and of ``make crossed``, were up to 0.6 ns long, and the 46 ps
+   margin of the note on the OTA resize was not real. ``phases`` now runs with reltol = 1e-3 and the default
+   truncation tolerance (5.3 CPU minutes at ss_cold against 1.7). Read that way, the smallest gap was 1.022 ns at
+   ff_hot and 0.976 ns at ff, 1.98 V, -20 C, a crossed corner, where the sampler's switch to VCM opens and T12V
+   closes, under 1 ns. A dlygate4sd1 in each side's gap delay, after the two dlygate4sd3, lifts it.
+
 Settle bench off its own program on the extraction
    The settle bench sets every decision itself and creeps out from -D over four d = -1 amplifications to reach a
    residue where d = 0 applies. That point moves by about 0.1 V per 0.01 of radix, and on the drawn MDAC at tt it

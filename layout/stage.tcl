@@ -138,14 +138,14 @@ lappend track(BC,VSS,xs) 0
 set t1 [expr {$ts1 + 0.6 + 8}]
 set topsw {
     {MT12VP nfet_01v8 8 0.15 2 T12P VCMI T12V}
-    {MT12XP nfet_01v8 16 0.15 2 XP T12P T12XE}
+    {MT12XP nfet_01v8 8 0.15 2 XP T12P T12XE}
     {MT3VP nfet_01v8 8 0.15 2 T3P VCMI T3V}
     {MT3XP nfet_01v8 16 0.15 2 XP T3P T3XE}
     {MRXP nfet_01v8 4 0.15 1 XP VCMI RST}
     {MRXN nfet_01v8 4 0.15 1 XN VCMI RST}
     {MT3XN nfet_01v8 16 0.15 2 XN T3N T3XE}
     {MT3VN nfet_01v8 8 0.15 2 T3N VCMI T3V}
-    {MT12XN nfet_01v8 16 0.15 2 XN T12N T12XE}
+    {MT12XN nfet_01v8 8 0.15 2 XN T12N T12XE}
     {MT12VN nfet_01v8 8 0.15 2 T12N VCMI T12V}
 }
 set xt1 [row top $t1 2 1.5 $topsw]
@@ -272,6 +272,12 @@ set xl [expr {max($xl, 13 * $px + 3.5, $xp + 9)}]
 link VDDA $xl T2S BS2
 link VSS [expr {$xl + 0.8}] T2S BC
 link RST [expr {$xl + 1.6}] TG BG
+
+# The summing-node tracks run the same length, since both nodes float in the
+# hold and their wiring to fixed nets must match (the XP spur in the parent
+# balances the rest). XN's switches sit at the right of the row, so its track
+# spans the channel, where XP's stopped half way.
+lappend track(TS,XP,xs) [tcl::mathfunc::max {*}$track(TS,XN,xs)]
 
 # Guard ring, tied to VSS on the right
 foreach chan {BC TS TG T2S BS BG BS2} {tracks $chan}

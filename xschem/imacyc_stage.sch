@@ -56,12 +56,13 @@ C {lab_pin.sym} 1180 100 0 1 {name=l8 lab=T12V}
 C {lab_pin.sym} 1220 130 0 0 {name=l9 lab=VCMI}
 C {lab_pin.sym} 1220 100 0 0 {name=l10 lab=VSS}
 T {top plates to VCMI, opened early} 1160 180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=MT12XP L=0.15 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=MT12XP L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 70 0 0 {name=l11 lab=XP}
 C {lab_pin.sym} 1580 100 0 1 {name=l12 lab=T12XE}
 C {lab_pin.sym} 1620 130 0 0 {name=l13 lab=T12P}
 C {lab_pin.sym} 1620 100 0 0 {name=l14 lab=VSS}
-T {in the feedback path, about 110 Ohm at ss_cold} 1560 180 0 0 0.15 0.15 {}
+T {in the feedback path, about 220 Ohm at ss_cold; 8 um halves the charge it leaves
+in the held residue, and narrower takes the flip-around margin under 60 deg} 1560 180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=MT3VP L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 70 0 0 {name=l15 lab=T3P}
 C {lab_pin.sym} 1980 100 0 1 {name=l16 lab=T3V}
@@ -159,12 +160,13 @@ C {lab_pin.sym} 1180 1100 0 1 {name=l74 lab=T12V}
 C {lab_pin.sym} 1220 1130 0 0 {name=l75 lab=VCMI}
 C {lab_pin.sym} 1220 1100 0 0 {name=l76 lab=VSS}
 T {top plates to VCMI, opened early} 1160 1180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1100 0 0 {name=MT12XN L=0.15 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1100 0 0 {name=MT12XN L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1070 0 0 {name=l77 lab=XN}
 C {lab_pin.sym} 1580 1100 0 1 {name=l78 lab=T12XE}
 C {lab_pin.sym} 1620 1130 0 0 {name=l79 lab=T12N}
 C {lab_pin.sym} 1620 1100 0 0 {name=l80 lab=VSS}
-T {in the feedback path, about 110 Ohm at ss_cold} 1560 1180 0 0 0.15 0.15 {}
+T {in the feedback path, about 220 Ohm at ss_cold; 8 um halves the charge it leaves
+in the held residue, and narrower takes the flip-around margin under 60 deg} 1560 1180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1100 0 0 {name=MT3VN L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 1070 0 0 {name=l81 lab=T3N}
 C {lab_pin.sym} 1980 1100 0 1 {name=l82 lab=T3V}
@@ -312,13 +314,13 @@ C {lab_pin.sym} 820 2800 0 0 {name=l173 lab=T12XE}
 C {lab_pin.sym} 780 2830 0 1 {name=l174 lab=T12XB}
 C {lab_pin.sym} 820 2860 0 0 {name=l175 lab=VSS}
 C {lab_pin.sym} 820 2830 0 0 {name=l176 lab=VSS}
-T {fast fall into 50 fF of switch gates} 760 2910 0 0 0.15 0.15 {}
+T {fast fall into 25 fF of switch gates} 760 2910 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 2830 0 0 {name=MG10 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 2800 0 0 {name=l177 lab=T12XE}
 C {lab_pin.sym} 1180 2830 0 1 {name=l178 lab=NOE}
 C {lab_pin.sym} 1220 2860 0 0 {name=l179 lab=VSS}
 C {lab_pin.sym} 1220 2830 0 0 {name=l180 lab=VSS}
-T {fast fall into 50 fF of switch gates} 1160 2910 0 0 0.15 0.15 {}
+T {fast fall into 25 fF of switch gates} 1160 2910 0 0 0.15 0.15 {}
 T {early T3X} -40 3090 0 0 0.3 0.3 {}
 T {T3X opens with P1E (T12V in the hold), for the same reason.} -40 3130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 3215 0 0 {name=MG11 L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
