@@ -116,9 +116,11 @@ FORCE:
 
 # Whole converter over device mismatch, outside CI: the eight-level bench at ff_hot, nominal and four samples
 # (benches/mismatch.toml), each calibrated on its own forced conversions. One ngspice for each sample and two
-# samples at a time; about 25 CPU minutes a sample. A calibration that finds its records out of range fails the run.
+# samples at a time. A calibration that finds its records out of range fails the run. The records of every sample
+# are printed whatever the exit status, which stays that of signoff sim: while the model is not built, the levels
+# bench's row agreement has no value and the run exits 1 with levels_mismatch judged.
 mismatch: all
-	IMACYC_JOBS=1 $(SIGNOFF) sim benches/mismatch.toml levels --corner ff_hot -j 2 --out build/mismatch
-	@for log in build/mismatch/spec/levels/*/command.log; do \
+	@IMACYC_JOBS=1 $(SIGNOFF) sim benches/mismatch.toml levels --corner ff_hot -j 2 --out build/mismatch; status=$$?; \
+	for log in build/mismatch/spec/levels/*/command.log; do \
 	  echo "== $$log"; grep -E "^(gain|offset_mv|step_up_mv|step_down_mv|forced_up_mv|forced_down_mv|code_below|code_above|inl_lsb) =" $$log; \
-	done
+	done; exit $$status

@@ -231,11 +231,12 @@ Mismatch
 
 ``make mismatch`` runs the eight-level bench at ff_hot with device mismatch, outside CI (``benches/mismatch.toml``).
 Each sample calibrates on its own forced conversions and converts the same eight levels. ff_hot is the corner where
-the forced first residues come closest to the end of the OTA's range. The run below was made on commit eeb344f,
-whose circuits are those of this release, and took 7,561 s of CPU for the nominal run and four samples. Every
-calibration found its records in range, the forced residues stayed within 770 mV of zero against the OTA's
-800 mV, and both ends of the range still reached codes 0 and 1023. Sample 3 misses the 2 LSB of the eight-level
-row.
+the forced first residues come closest to the end of the OTA's range. The run below was made on commit 80722d5,
+whose circuits are those of this release, with two samples at a time; it took 29 minutes of wall time, and its CPU
+time was not measured. Every calibration found its records in range, the forced residues stayed within 772 mV of
+zero against the OTA's 800 mV, both ends of the range still reached codes 0 and 1023, and every sample met the
+2 LSB of the eight-level row (``levels_mismatch``, 1.14 LSB worst). The run exits 1 all the same, because the same
+bench's row ``agreement`` waits for the converter model.
 
 .. list-table::
    :header-rows: 1
@@ -254,36 +255,38 @@ row.
      - -759.7 / +759.3
      - 0.86
    * - sample 1
-     - 1.95236
-     - 6.71
-     - 761.9 / 762.1
-     - -753.3 / +765.7
-     - 0.00
+     - 1.95212
+     - 2.66
+     - 761.7 / 763.1
+     - -756.7 / +761.8
+     - 1.14
    * - sample 2
-     - 1.95196
-     - -0.95
-     - 761.6 / 761.7
-     - -760.6 / +758.6
-     - 0.00
+     - 1.95236
+     - 11.91
+     - 761.9 / 762.3
+     - -748.0 / +771.3
+     - 1.00
    * - sample 3
-     - 1.95114
-     - 12.04
-     - 761.6 / 760.9
-     - -747.9 / +769.6
-     - 5.29, missed
+     - 1.95083
+     - 5.32
+     - 761.9 / 760.7
+     - -754.6 / +763.0
+     - 0.00
    * - sample 4
-     - 1.95166
-     - 1.76
-     - 761.4 / 761.3
-     - -758.5 / +760.2
+     - 1.95225
+     - 3.61
+     - 762.3 / 761.8
+     - -756.9 / +761.8
      - 1.00
 
-In sample 3 the codes of the eight levels step by 142 or 143, except the last step, to +0.77 V, which is 136.
-Its stage offset is 12.0 mV at the input and its flip-around error 8.5 mV, against 3.1 mV without mismatch. The
-flip-around output at +0.77 V is the input plus that offset, which reaches the end of the OTA's 0.8 V range, where
-its gain falls. The samples with offsets up to 6.7 mV here, and up to 8.9 mV in the run of 3a2860c, stayed within
-1 LSB. The stage offset comes out larger than the OTA's own (4.53 mV worst of 30, ``ota_offset``), and how much of
-it the switches' charge adds has not been split yet. This is an open item in ``signoff/pending``.
+Sample 2 has the largest stage offset, 11.9 mV at the input, and stays within 1 LSB. In the run of eeb344f a
+sample with 12.0 mV put the +0.77 V level 6 LSB low (INL 5.29 LSB), because its flip-around output reached the end
+of the OTA's 0.8 V range, where the OTA of that commit lost its gain. Its PMOS cascode M7 has been widened since
+(5d4d43c), which leaves the devices above a 1.2 V output more headroom; whether that is what keeps sample 2 within
+1 LSB was not checked, and the new OTA's extraction numbers its devices differently, so the draws of the two runs
+fall on other devices and do not compare sample for sample. The stage offset comes out larger than
+the OTA's own (4.53 mV worst of 30, ``ota_offset``), and how much of it the switches' charge adds has not been split
+yet. Four samples show that the calibration works over mismatch; they are too few for a yield.
 
 Area
 ----

@@ -57,8 +57,8 @@ in `signoff/pending` with their reasons; both configurations end `SIGNOFF OPEN`.
 | DRC, LVS, layout fault | zero errors in Magic and KLayout, four cells matched, C2-on-B1 fault caught by LVS (`signoff/mdac.toml`) | met |
 
 The model, the calibration sequencer, its flow and their rows are not built yet (see `signoff/pending`). The
-crossed corners and the mismatch run, in which one of four samples misses the eight-level row at ff_hot, are in the
-datasheet.
+crossed corners and the mismatch run (four samples at ff_hot, all within the eight-level row's 2 LSB on 80722d5)
+are in the datasheet.
 
 ## Commands
 
@@ -68,7 +68,7 @@ datasheet.
 | `make layout` | draws the MDAC and its three leaves into `build/layout/` (Magic, about 1.5 minutes) |
 | `make extract` | extracts the four drawn cells (`signoff extract layout/extract.toml`) and writes the merged netlists that both configurations simulate into `build/merged/` |
 | `make crossed` | runs the block benches once more at the crossed corners of `benches/crossed.toml`, outside CI (about 165 CPU minutes on c24eb05) |
-| `make mismatch` | runs the eight-level bench at ff_hot with device mismatch, nominal and four samples (`benches/mismatch.toml`), outside CI (about 25 CPU minutes a sample, 126 CPU minutes on eeb344f) |
+| `make mismatch` | runs the eight-level bench at ff_hot with device mismatch, nominal and four samples (`benches/mismatch.toml`), outside CI (29 minutes of wall time with two samples at a time on 80722d5); it exits 1 while the row agreement has no value |
 | `make test` | what CI runs: builds everything from source, runs the short tests, then `signoff run` whole on `signoff/mdac.toml` and `signoff/imacyc.toml`, and prints `signoff/pending` |
 
 The schematics in `xschem/` are the sources, edited in xschem, with the reason for each size written beside the
