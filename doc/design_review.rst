@@ -90,7 +90,7 @@ names are those of ``signoff/imacyc.toml``; where the part is not built yet, the
      - Each decision passes a latch that opens only after P2 has fallen.
      - ``settle`` at every corner with the comparators driving C2 and d toggling every cycle, row ``hold_shift``:
        held output against the residue at P2E. Missed at 0.95 to 2.67 mV over the corners at first; met since the
-       fourth attempt (doc/failures.rst), at most 0.29 mV (ss_hot).
+       fourth attempt (doc/failures.rst), at most 0.17 mV (ff_hot).
    * - R12
      - P1 and P2 mode lines launched on one edge opened a phase in the wrong mode, depending on bridge delays.
      - medium
@@ -189,9 +189,9 @@ the row says extracted, which means the drawn MDAC's extraction through its layo
        the corner as the early path does (1.22 ns at ff_hot, 1.40 ns at ss, 1.98 V and -20 C). The held residue
        still moved by about 2 mV whenever d was not 0: the advance was not the main cause. Three attempts at the row
        ``hold_shift`` (doc/failures.rst) took the drawing's couplings out with VSS strips and left T12X's charge
-       split, 0.63 to 0.89 mV. The fourth balanced the summing nodes' wiring and halved T12X: at most 0.29 mV at the
-       four corners (``settle``). By hand on the settle deck at 1.8 V and 27 C, sf gave 2.28 mV and fs 1.60 mV of
-       shift before those strips.
+       split, 0.63 to 0.89 mV. The fourth balanced the summing nodes' wiring, halved T12X and widened the DAC
+       switches at VREFP: at most 0.17 mV at the four corners (``settle``). By hand on the settle deck at 1.8 V and
+       27 C, sf gave 2.28 mV and fs 1.60 mV of shift before those strips.
    * - R18
      - OTA offset sigma 3.0 mV, worst 7.67 mV of 30, from the LVT input pair in moderate inversion.
      - medium

@@ -321,16 +321,21 @@ Held residue: the summing nodes' common mode and T12X's width (fourth attempt)
    against 2.67 fF to VSS, 3.38 against 2.40 fF to VCMI), and the parent's XN jog with its shield added about 0.8 fF.
    That charge, taken from C3 with the common mode's move, predicts -0.76, -0.87 and -0.78 mV against the -0.78, -0.87
    and -0.77 mV simulated. At 16 um T12X's own charge kept XP within 7 mV of its amplify level, so this part stayed
-   small; what T12X adds is its split, about 0.5 mV times d at ff_hot by the same estimate. The fix balances the
-   wiring and halves T12X: XP's track now runs as far as XN's, a 17 um metal-4 spur on XP runs beside the VSS strip in
+   small; what T12X adds is its split, about 0.5 mV times d at ff_hot by the same estimate. A first fix balanced the
+   wiring and halved T12X: XP's track now runs as far as XN's, a 17 um metal-4 spur on XP runs beside the VSS strip in
    the parent (P minus N from 2.35 to 0.11 fF in the extraction), and T12X is 8/0.15. ``settle`` on the extraction
-   gives 0.239 mV at ff_hot, 0.290 at ss_hot, 0.248 at tt and 0.068 at ss_cold, with settling 0.345 mV at ss_cold (was
-   0.260). A first trim, a metal-3 band along XP toward the switch row, also picked up 0.23 fF from T12V, whose step
-   at the start of the hold moved the residue by 1.2 to 2.2 mV; the spur in the parent sees no switch line. The cost
-   is phase margin: the flip-around loop at ss_cold has 60.2 deg (61.3 with T12X at 16 um; 59.6 at 6 um and 58.4 at 4
-   um, ``loop``), so T12X can go no narrower. The balance alone would leave T12X's split uncancelled (about 0.76 mV at
-   tt by the same estimate), and the half width alone missed at ss_hot (0.36 mV) and ff_hot (0.30 mV).
-   ``switch_gap_max`` at ss_cold read 2.566 ns after this change, which led to the next note.
+   gave 0.239 mV at ff_hot, 0.290 at ss_hot, 0.248 at tt and 0.068 at ss_cold, with settling 0.345 mV at ss_cold (was
+   0.260), but 0.31 to 0.34 mV at four of the seven crossed corners, where what was left followed d: the DAC switch at
+   VREFP, mostly PMOS, is weaker than the one at VREFN, mostly NMOS, so B2 dips further at VREFP when T12X opens. With
+   that PMOS at 30/0.35 instead of 20/0.35 (both switches at VREFP) and the spur at 23 um, which leaves XP 0.57 fF
+   more than XN and centres the common part over the corners (both chosen on scratch copies of the settle decks at
+   eight corners and crossings), ``settle`` gives 0.166 mV at ff_hot, 0.120 at ss_hot, 0.094 at tt and 0.046 at
+   ss_cold, settling 0.356 mV at ss_cold. A first trim, a metal-3 band along XP toward the switch row, also picked up
+   0.23 fF from T12V, whose step at the start of the hold moved the residue by 1.2 to 2.2 mV; the spur in the parent
+   sees no switch line. The cost is phase margin: the flip-around loop at ss_cold has 60.2 deg (61.3 with T12X at 16
+   um; 59.6 at 6 um and 58.4 at 4 um, ``loop``), so T12X can go no narrower. The balance alone would leave T12X's
+   split uncancelled (about 0.76 mV at tt by the same estimate), and the half width alone missed at ss_hot (0.36 mV)
+   and ff_hot (0.30 mV). ``switch_gap_max`` at ss_cold read 2.566 ns after this change, which led to the next note.
 
 Phase gaps read from a run too loose for edge times
    After the T12X change, ``phases`` at ss_cold gave 2.566 ns for ``switch_gap_max`` against 2.454 ns before, and the

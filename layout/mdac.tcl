@@ -151,13 +151,14 @@ foreach jog $jogs {
 # free part of the column. In the hold both summing nodes float and move
 # together by tens of mV, so a difference in their wiring to fixed nets moves
 # the held residue. The XN jog and its shield, and XN's longer track in the
-# stage, gave XN 2.35 fF more; with the spur the difference is 0.11 fF.
+# stage, gave XN 2.35 fF more; the spur leaves XP 0.57 fF more, which centres
+# the held-residue shift over the corners.
 lassign [outer imacyc_stage XP] - yxp
 lassign [lindex $jogs 0] xj
 set xsh [g [expr {($x(P1) + $xj) / 2.0}]]
 set xtr [g [expr {$xsh + 1.2}]]
-path m4 0.4 $xtr [expr {$yxp + 0.2}] $xtr [expr {$yxp - 17.0}]
+path m4 0.4 $xtr [expr {$yxp + 0.2}] $xtr [expr {$yxp - 23.0}]
 via via3 $xtr $yxp
-path m4 0.4 $xsh [expr {$yxp - 4.0}] $xsh [expr {$yxp - 17.5}]
+path m4 0.4 $xsh [expr {$yxp - 4.0}] $xsh [expr {$yxp - 23.5}]
 
 finish $topcell

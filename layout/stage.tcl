@@ -218,21 +218,23 @@ set b2 [expr {$bg0 - 0.8}]
 set tgs {
     {B1OP B1P OUTP B1O}
     {B2OP B2P OUTP B2O}
-    {DUPP B2P VREFP DUP}
+    {DUPP B2P VREFP DUP 30 3}
     {DDNP B2P VREFN DDN}
     {DMIDP B2P VCM DMID}
     {RST OUTP OUTN RST}
     {DMIDN B2N VCM DMID}
-    {DDNN B2N VREFP DDN}
+    {DDNN B2N VREFP DDN 30 3}
     {DUPN B2N VREFN DUP}
     {B2ON B2N OUTN B2O}
     {B1ON B1N OUTN B1O}
 }
 set x 8
+# The PMOS at VREFP is 30/0.35 in three fingers, the others 20/0.35 in two
 foreach t $tgs {
-    lassign $t name a b gate
+    lassign $t name a b gate pw pnf
+    if {$pw eq ""} {set pw 20; set pnf 2}
     mos MN$name nfet_01v8_lvt 10 0.15 2 [expr {$x + 1.6}] $b1 bottom
-    mos MP$name pfet_01v8_lvt 20 0.35 2 [expr {$x + 1.6}] $b2 top
+    mos MP$name pfet_01v8_lvt $pw 0.35 $pnf [expr {$x + 1.6}] $b2 top
     set x [expr {$x + 5.0}]
 }
 set xr [expr {$x - 1.8}]

@@ -111,12 +111,13 @@ C {lab_pin.sym} -20 740 0 1 {name=l44 lab=DUP}
 C {lab_pin.sym} 20 770 0 0 {name=l45 lab=VREFP}
 C {lab_pin.sym} 20 740 0 0 {name=l46 lab=VSS}
 T {DAC switch, same TG} -40 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 740 0 0 {name=MPDUPP L=0.35 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 740 0 0 {name=MPDUPP L=0.35 W=30 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 770 0 0 {name=l47 lab=B2P}
 C {lab_pin.sym} 380 740 0 1 {name=l48 lab=DUPB}
 C {lab_pin.sym} 420 710 0 0 {name=l49 lab=VREFP}
 C {lab_pin.sym} 420 740 0 0 {name=l50 lab=VDDA}
-T {PMOS half, twice the NMOS for the 1.2 V end} 360 820 0 0 0.15 0.15 {}
+T {PMOS at VREFP, 1.5 times the others: B2 then dips as little
+as on the NMOS at VREFN when T12X opens, so its charge splits alike for either decision} 360 820 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 740 0 0 {name=MNDDNP L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 710 0 0 {name=l51 lab=B2P}
 C {lab_pin.sym} 780 740 0 1 {name=l52 lab=DDN}
@@ -227,12 +228,13 @@ C {lab_pin.sym} 780 1740 0 1 {name=l118 lab=DDN}
 C {lab_pin.sym} 820 1770 0 0 {name=l119 lab=VREFP}
 C {lab_pin.sym} 820 1740 0 0 {name=l120 lab=VSS}
 T {DAC switch} 760 1820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1740 0 0 {name=MPDDNN L=0.35 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1740 0 0 {name=MPDDNN L=0.35 W=30 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 1770 0 0 {name=l121 lab=B2N}
 C {lab_pin.sym} 1180 1740 0 1 {name=l122 lab=DDNB}
 C {lab_pin.sym} 1220 1710 0 0 {name=l123 lab=VREFP}
 C {lab_pin.sym} 1220 1740 0 0 {name=l124 lab=VDDA}
-T {PMOS half, twice the NMOS for the 1.2 V end} 1160 1820 0 0 0.15 0.15 {}
+T {PMOS at VREFP, 1.5 times the others: B2 then dips as little
+as on the NMOS at VREFN when T12X opens, so its charge splits alike for either decision} 1160 1820 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1740 0 0 {name=MNDMIDN L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 1710 0 0 {name=l125 lab=B2N}
 C {lab_pin.sym} 1580 1740 0 1 {name=l126 lab=DMID}
