@@ -155,67 +155,79 @@ Crossed corners
 The sign-off corners pair slow silicon with low supply and fast silicon with high supply. ``make crossed`` runs the
 block benches once more, outside CI, at the other combinations the supply and temperature ranges allow, with the
 passives against the transistors and at the skewed processes (``benches/crossed.toml``; drawn OTA, CMFB, stage and
-MDAC from their extraction). The run below was made on the circuits and benches of c24eb05 and took 9,896 s of CPU.
-Start-up (at most 321 ns), both phase margins (at least 63.6 and 84.2 deg), the switches' settling, the one-hot
-DAC decode, the phase gaps and settling hold at all seven. The smallest gap is 1.001 ns at ff, 1.98 V, -20 C,
-against 1 ns, and the largest 2.487 ns at ss with res and cap low, against 2.5 ns, so both gap rows have almost no
-margin at the crossings. The held-residue shift is missed at every crossing, as at the sign-off corners, and stays
-an open item in ``signoff/pending``.
+MDAC from their extraction). The benches that this release's changes reach were run again on its circuits, one by
+one rather than through ``make crossed``: ``settle`` and ``decision`` on 09931b3; ``phases`` on 09931b3 at ff, 1.98 V,
+-20 C and at ss with res and cap low, and on e033bc7 (the same, with the DAC switches at VREFP still 20/0.35) at the
+other five; ``loop`` on e033bc7; ``edges`` on e033bc7 but at sf on 09931b3 (the wider switches add load only to
+the DAC lines, and edges was not run again with them at the other six). ``ota_op``, ``startup``, ``switches`` and ``onehot`` are from the run
+of c24eb05, whose OTA, bias and decode are those of this release. Every row holds at all seven crossings. The held
+residue's shift, missed at every crossing before (0.39 to 1.39 mV on c24eb05), is at most 0.230 mV, at ff, 1.62 V,
+85 C. The gaps are read with ``phases``' own options (doc/failures.rst); the smallest is 1.063 ns at ff, 1.98 V,
+-20 C, where 0.976 ns was read before the third gap delay, and the largest 2.158 ns at ss with res and cap low.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 18 13 13 14 22
+   :widths: 18 16 11 14 12 11 18
 
    * - Crossing
      - OTA at the residue ends (``ota_op``)
      - Early advance (``edges``)
-     - Smallest gap (``phases``)
+     - Smallest and largest gap (``phases``)
      - Comparator error (``decision``)
+     - Phase margin (``loop``)
      - Settling, held-residue shift (``settle``)
    * - ss, 1.98 V, -20 C
      - 55.2 mV, 87.0 dB
-     - 1.42 ns
-     - 1.13 ns
-     - 10.5 mV
-     - 0.096 mV, 1.12 mV
+     - 1.44 ns
+     - 1.146, 1.300 ns
+     - 11.5 mV
+     - 62.8 deg
+     - 0.070 mV, 0.201 mV
    * - ff, 1.62 V, 85 C
      - 65.4 mV, 72.7 dB
-     - 1.78 ns
-     - 1.46 ns
-     - 21.5 mV
-     - 0.060 mV, 0.39 mV
+     - 1.80 ns
+     - 1.574, 1.769 ns
+     - 22.5 mV
+     - 71.4 deg
+     - 0.069 mV, 0.230 mV
    * - ff, 1.98 V, -20 C
      - 74.6 mV, 86.8 dB
-     - 1.10 ns
-     - 1.00 ns
-     - 19.5 mV
-     - 0.021 mV, 1.39 mV
+     - 1.12 ns
+     - 1.063, 1.190 ns
+     - 20.5 mV
+     - 69.1 deg
+     - 0.020 mV, 0.120 mV
    * - ss, res and cap low, 1.62 V, -20 C
      - 67.8 mV, 81.9 dB
-     - 2.52 ns
-     - 1.78 ns
+     - 2.54 ns
+     - 1.838, 2.158 ns
      - 8.5 mV
-     - 0.068 mV, 0.46 mV
+     - 62.5 deg
+     - 0.066 mV, 0.204 mV
    * - ff, res and cap high, 1.98 V, 85 C
      - 84.4 mV, 84.3 dB
-     - 1.22 ns
-     - 1.06 ns
-     - 18.5 mV
-     - 0.033 mV, 0.83 mV
+     - 1.24 ns
+     - 1.110, 1.258 ns
+     - 19.5 mV
+     - 69.9 deg
+     - 0.031 mV, 0.085 mV
    * - sf, 1.8 V, 27 C
      - 74.8 mV, 85.1 dB
-     - 1.60 ns
-     - 1.53 ns
+     - 1.62 ns
+     - 1.596, 1.765 ns
      - 12.5 mV
-     - 0.081 mV, 0.97 mV
+     - 66.7 deg
+     - 0.075 mV, 0.119 mV
    * - fs, 1.8 V, 27 C
      - 77.1 mV, 83.8 dB
-     - 1.52 ns
-     - 1.47 ns
-     - 21.5 mV
-     - 0.080 mV, 0.72 mV
+     - 1.54 ns
+     - 1.439, 1.661 ns
+     - 22.5 mV
+     - 69.1 deg
+     - 0.086 mV, 0.082 mV
 
-The earlier run of this list, on eeb344f, failed at ff, 1.62 V and 85 C. There the PMOS output cascode kept only
+The phase margin is the differential loop's, worst of amplify, hold and flip-around; the common-mode loop had at
+least 84.3 deg at every crossing. The earlier run of this list, on eeb344f, failed at ff, 1.62 V and 85 C. There the PMOS output cascode kept only
 17 mV of its Vds above saturation with an output at 1.18 V and the gain at the residue ends fell to 64.0 dB,
 because at 1.62 V the cascode and the current source above it share 0.42 V and their Vdsat took 0.335 V of it.
 The cascode is now 480/1 instead of 200/1, and MB10 of its bias 9/1 instead of 6/1, which gives 67.8 mV to the

@@ -139,26 +139,25 @@ foreach net $shared {
 # charge. With only 4.8 um of field between it and the XN jog, P1 coupled
 # 0.13 fF more into XN than into XP, which shifted the held residue by about
 # 0.9 mV. The strip rises to the VSS landing and takes its via there.
+# The strip also reaches down beside the XP trim below.
 lassign [outer imacyc_stage VSS] - yvss
+lassign [outer imacyc_stage XP] - yxp
+set trim 23.0
 foreach jog $jogs {
     lassign $jog xj y1 y2
     set xsh [g [expr {($x(P1) + $xj) / 2.0}]]
-    path m4 0.4 $xsh [expr {$y1 - 2.0}] $xsh [expr {$yvss + 0.2}]
+    path m4 0.4 $xsh [expr {min($y1 - 2.0, $yxp - $trim - 0.5)}] $xsh [expr {$yvss + 0.2}]
     via via3 $xsh $yvss
 }
 
-# XP trim: a metal 4 spur on XP beside the VSS strip, reaching down into the
-# free part of the column. In the hold both summing nodes float and move
-# together by tens of mV, so a difference in their wiring to fixed nets moves
-# the held residue. The XN jog and its shield, and XN's longer track in the
-# stage, gave XN 2.35 fF more; the spur leaves XP 0.57 fF more, which centres
-# the held-residue shift over the corners.
-lassign [outer imacyc_stage XP] - yxp
-lassign [lindex $jogs 0] xj
-set xsh [g [expr {($x(P1) + $xj) / 2.0}]]
+# XP trim: a metal 4 spur on XP beside the XN jog's VSS strip, reaching down
+# into the free part of the column. In the hold both summing nodes float and
+# move together by tens of mV, so a difference in their wiring to fixed nets
+# moves the held residue. The XN jog and its shield, and XN's longer track in
+# the stage, gave XN 2.35 fF more; the spur leaves XP 0.57 fF more, which
+# centres the held-residue shift over the corners.
 set xtr [g [expr {$xsh + 1.2}]]
-path m4 0.4 $xtr [expr {$yxp + 0.2}] $xtr [expr {$yxp - 23.0}]
+path m4 0.4 $xtr [expr {$yxp + 0.2}] $xtr [expr {$yxp - $trim}]
 via via3 $xtr $yxp
-path m4 0.4 $xsh [expr {$yxp - 4.0}] $xsh [expr {$yxp - 23.5}]
 
 finish $topcell
