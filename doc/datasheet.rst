@@ -69,7 +69,7 @@ and the CMFB capacitors. The calibration coefficients live outside the analog bl
 Performance
 -----------
 
-Figures from the whole CI run on a fresh clone of commit 6dac110 (the same as those of c24eb05), with the drawn
+Figures from the whole CI run on a fresh clone of commit ef596af, with the drawn
 cells simulated from their merged extraction and the other blocks from their schematics, unless a row names a
 single-bench run. Each names its bench and corner.
 
@@ -86,28 +86,27 @@ single-bench run. Each names its bench and corner.
      - 12 clocks of 12 MHz
      -
    * - Effective bits, transistors
-     - 9.73 bit, SINAD 60.4 dB
-     - tt, 32-point sine at 15/32 of the sample rate, -0.5 dBFS (``sine``); one code of the 32 moves it by up
-       to 0.4 bit
+     - 9.46 bit, SINAD 58.7 dB
+     - tt, 32-point sine at 15/32 of the sample rate, -0.5 dBFS (``sine``)
      - at least 8.8 bit
    * - Largest deviation from the end-point line
-     - 0.86 LSB
-     - ff_hot, eight DC levels (``levels``)
+     - 1 LSB
+     - ss_cold, eight DC levels (``levels``)
      - at most 2 LSB
    * - Active power
      - 1.66 mW
      - tt, converting (``power``)
      - at most 2.2 mW
    * - Residue settling 32 ns into amplify, and at the end of the hold
-     - 0.260 mV; 0.030 mV at ff_hot
+     - 0.356 mV; 0.039 mV at ff_hot
      - ss_cold, forced d = +1 amplify (``settle``)
      - at most 0.6 mV
    * - Held residue against the residue that made it
-     - 0.87 mV (open); 0.23 mV at ss_hot
+     - 0.166 mV; 0.046 mV at ss_cold
      - ff_hot (``settle``)
      - at most 0.3 mV (project row)
    * - Phase margin, differential and common-mode loops
-     - 61.3 and 84.2 deg
+     - 60.2 and 84.2 deg
      - ss_cold, flip-around and amplify (``loop``)
      - at least 60 deg
    * - OTA gain at the residue ends (outputs at 0.4 and 1.2 V)
@@ -123,7 +122,7 @@ single-bench run. Each names its bench and corner.
      - tt, worst of 30 mismatch samples, schematic (``comp``)
      - at most 60 mV
    * - Comparator threshold error in the converter
-     - 18.5 mV
+     - 20.5 mV
      - ff_hot, comparators driven by the drawn MDAC in the first cycle (``decision``)
      - at most 60 mV (project row)
    * - Bias start-up
@@ -135,11 +134,11 @@ single-bench run. Each names its bench and corner.
      - ff_hot, entered from a running conversion (``powerdown``)
      - at most 2 uA
    * - Early advance at the MDAC
-     - 1.22 ns
+     - 1.24 ns
      - ff_hot (``edges``)
      - at least 1 ns (project row)
    * - Largest gap between switch phases
-     - 2.45 ns; 2.31 ns at ss_hot
+     - 2.16 ns; 2.10 ns at ss_hot
      - ss_cold, each switch at its own threshold (``phases``)
      - at most 2.5 ns (project row)
    * - First valid code after power-down release
@@ -243,10 +242,10 @@ Mismatch
 
 ``make mismatch`` runs the eight-level bench at ff_hot with device mismatch, outside CI (``benches/mismatch.toml``).
 Each sample calibrates on its own forced conversions and converts the same eight levels. ff_hot is the corner where
-the forced first residues come closest to the end of the OTA's range. The run below was made on commit 80722d5,
-whose circuits are those of this release, with two samples at a time; it took 29 minutes of wall time, and its CPU
-time was not measured. Every calibration found its records in range, the forced residues stayed within 772 mV of
-zero against the OTA's 800 mV, both ends of the range still reached codes 0 and 1023, and every sample met the
+the forced first residues come closest to the end of the OTA's range. The run below was made on commit 09931b3
+(after it only the MDAC's drawing script changed, with the same extraction), with two samples at a time beside a
+CI run; it took 55 minutes of wall time, and its CPU time was not measured. Every calibration found its records in
+range, the forced residues stayed within 771 mV of zero against the OTA's 800 mV, both ends of the range still reached codes 0 and 1023, and every sample met the
 2 LSB of the eight-level row (``levels_mismatch``, 1.14 LSB worst). The run exits 1 all the same, because the same
 bench's row ``agreement`` waits for the converter model.
 
@@ -261,35 +260,35 @@ bench's row ``agreement`` waits for the converter model.
      - Forced r1 (mV)
      - INL (LSB)
    * - nominal
-     - 1.95321
-     - 0.94
-     - 763.6 / 762.6
-     - -759.7 / +759.3
-     - 0.86
+     - 1.95072
+     - 0.00
+     - 760.6 / 761.5
+     - -759.4 / +759.4
+     - 0.71
    * - sample 1
-     - 1.95212
-     - 2.66
-     - 761.7 / 763.1
-     - -756.7 / +761.8
+     - 1.95095
+     - 2.67
+     - 760.8 / 761.2
+     - -756.6 / +762.0
      - 1.14
    * - sample 2
-     - 1.95236
-     - 11.91
-     - 761.9 / 762.3
-     - -748.0 / +771.3
-     - 1.00
+     - 1.95106
+     - 11.93
+     - 760.8 / 762.2
+     - -748.1 / +770.8
+     - 0.71
    * - sample 3
-     - 1.95083
-     - 5.32
-     - 761.9 / 760.7
-     - -754.6 / +763.0
-     - 0.00
+     - 1.95086
+     - 9.39
+     - 760.7 / 762.0
+     - -750.4 / +767.9
+     - 0.57
    * - sample 4
-     - 1.95225
-     - 3.61
-     - 762.3 / 761.8
-     - -756.9 / +761.8
-     - 1.00
+     - 1.95065
+     - 0.91
+     - 760.5 / 761.4
+     - -758.4 / +760.2
+     - 0.57
 
 Sample 2 has the largest stage offset, 11.9 mV at the input, and stays within 1 LSB. In the run of eeb344f a
 sample with 12.0 mV put the +0.77 V level 6 LSB low (INL 5.29 LSB), because its flip-around output reached the end
@@ -337,7 +336,7 @@ Plots
 
 The four layout pictures in ``plots/`` are KLayout views of the drawn cells, made by ``make layout-plots``. ``plots/sine_tt.png`` and
 ``plots/levels_tt.png`` are made by ``tools/plots.py`` from the sine and levels runs of the
-sign-off named in the performance table.
+whole CI run of 6dac110, whose stage and clock generator were those before this release's changes.
 
 .. image:: plots/sine_tt.png
 .. image:: plots/levels_tt.png

@@ -28,36 +28,36 @@ simulated from their schematics.
 ## Results
 
 The figures below come from one whole CI run (`.ci/run`, which runs `signoff run` on both configurations) on a
-fresh clone of commit 6dac110, with the drawn cells simulated from their merged extraction, unless a row names a
+fresh clone of commit ef596af, with the drawn cells simulated from their merged extraction, unless a row names a
 single-bench run (`signoff sim signoff/imacyc.toml BENCH --corner C`). Rows not met, and parts not built yet, stand
 in `signoff/pending` with their reasons; both configurations end `SIGNOFF OPEN`.
 
 | Row | Figure (bench, corner) | Verdict |
 |---|---|---|
-| settling | 0.260 mV at ss_cold, 0.084 at tt, 0.131 at ss_hot, 0.030 at ff_hot (`settle`) | met; the MDAC configuration's row stays open until the bias, comparators, taps and sampler are drawn |
-| hold_shift | 0.87 mV at ff_hot, 0.77 at tt, 0.49 at ss_cold, 0.23 at ss_hot (`settle`) | missed, open |
-| pm_differential, pm_common_mode | at least 61.3 and 84.2 deg, ss_cold, flip-around and amplify (`loop`) | met |
+| settling | 0.356 mV at ss_cold, 0.075 at tt, 0.084 at ss_hot, 0.039 at ff_hot (`settle`) | met; the MDAC configuration's row stays open until the bias, comparators, taps and sampler are drawn |
+| hold_shift | 0.166 mV at ff_hot, 0.120 at ss_hot, 0.094 at tt, 0.046 at ss_cold (`settle`) | met |
+| pm_differential, pm_common_mode | at least 60.2 and 84.2 deg, ss_cold, flip-around and amplify (`loop`) | met |
 | ota_saturation, ota_saturation_ends, ota_gain_ends | at least 52.1 mV, 52.1 mV and 77.5 dB (`ota_op`, ss_cold, ss_cold, ss_hot) | met |
 | ota_saturation_low_supply, ota_gain_low_supply | at least 52.1 mV (ss_cold) and 72.7 dB (ff_hot at 1.62 V), each corner's process and temperature at 1.62 V (`ota_op`) | met |
 | ota_offset | 4.53 mV worst of 30 at tt, signed sigma 1.85 mV, so 5 mV lies 2.7 sigma out (`ota_offset`) | met |
 | comparator_threshold | 27.0 mV worst of 30 at tt (`comp`, schematic) | met |
-| comparator_in_converter | 18.5 mV at ff_hot, 9.5 to 15.5 mV at the other corners, comparators driven by the drawn MDAC (`decision`) | met |
+| comparator_in_converter | 20.5 mV at ff_hot, 9.5 to 16.5 mV at the other corners, comparators driven by the drawn MDAC (`decision`) | met |
 | bias_startup | 385 ns at ss_cold (`startup`) | met |
 | powerdown_current | 0.069 uA at ff_hot, each block on its own supply (`powerdown`) | met |
-| early_advance | 1.22 ns at ff_hot, 1.56 to 2.52 ns at the other corners (`edges`) | met |
+| early_advance | 1.24 ns at ff_hot, 1.58 to 2.52 ns at the other corners (`edges`) | met |
 | dac_one_hot | 0 ns at every corner (`onehot`) | met |
-| switch_gap, switch_gap_max, switch_overlaps | 1.06 ns at ff_hot; 2.45 ns at ss_cold, 2.31 ns at ss_hot; 0 (`phases`) | met |
-| switch_settling | 0.0002 mV (`switches`) | met |
+| switch_gap, switch_gap_max, switch_overlaps | 1.11 ns at ff_hot; 2.16 ns at ss_cold, 2.10 ns at ss_hot; 0 (`phases`, with its own tighter options) | met |
+| switch_settling | 0.0001 mV (`switches`) | met |
 | wake_code, wake_time | at most 1 LSB and 1.834 us at every corner, four levels (`wake`) | met |
-| function_corners | 0.86 LSB at ff_hot, 0.71 at tt and ss_hot, 0.57 at ss_cold (`levels`) | met |
-| sampling_path, flip_around, forced_residue, switch_phases | 1.47 mV, 3.18 mV, 3.84 mV, 0 (`levels`, worst corners) | met |
+| function_corners | 1 LSB at ss_cold, 0.71 at tt and ff_hot, 0 at ss_hot (`levels`) | met |
+| sampling_path, flip_around, forced_residue, switch_phases | 1.75 mV, 2.73 mV, 2.09 mV, 0 (`levels`, worst corners) | met |
 | clip_low, clip_high | 0 and 1023 at every corner (`levels`) | met |
 | active_power | 1.66 mW at tt (`power`) | met |
-| function_typical | 9.73 bit, SINAD 60.36 dB, 32-point sine at 15/32 fs, calibrated on the same transistors (`sine`, tt); one code of the 32 moves it by up to 0.4 bit | met |
+| function_typical | 9.46 bit, SINAD 58.7 dB, 32-point sine at 15/32 fs, calibrated on the same transistors (`sine`, tt) | met |
 | DRC, LVS, layout fault | zero errors in Magic and KLayout, four cells matched, C2-on-B1 fault caught by LVS (`signoff/mdac.toml`) | met |
 
 The model, the calibration sequencer, its flow and their rows are not built yet (see `signoff/pending`). The
-crossed corners and the mismatch run (four samples at ff_hot, all within the eight-level row's 2 LSB on 80722d5)
+crossed corners and the mismatch run (four samples at ff_hot, all within the eight-level row's 2 LSB on 09931b3)
 are in the datasheet.
 
 ## Commands
@@ -68,7 +68,7 @@ are in the datasheet.
 | `make layout` | draws the MDAC and its three leaves into `build/layout/` (Magic, about 1.5 minutes) |
 | `make extract` | extracts the four drawn cells (`signoff extract layout/extract.toml`) and writes the merged netlists that both configurations simulate into `build/merged/` |
 | `make crossed` | runs the block benches once more at the crossed corners of `benches/crossed.toml`, outside CI (about 165 CPU minutes on c24eb05) |
-| `make mismatch` | runs the eight-level bench at ff_hot with device mismatch, nominal and four samples (`benches/mismatch.toml`), outside CI (29 minutes of wall time with two samples at a time on 80722d5); it exits 1 while the row agreement has no value |
+| `make mismatch` | runs the eight-level bench at ff_hot with device mismatch, nominal and four samples (`benches/mismatch.toml`), outside CI (55 minutes of wall time with two samples at a time on 09931b3, beside a CI run); it exits 1 while the row agreement has no value |
 | `make test` | what CI runs: builds everything from source, runs the short tests, then `signoff run` whole on `signoff/mdac.toml` and `signoff/imacyc.toml`, and prints `signoff/pending` |
 
 The schematics in `xschem/` are the sources, edited in xschem, with the reason for each size written beside the
@@ -90,32 +90,30 @@ of the whole width (`make extract`, `tools/merge_fingers.py`), as their schemati
 the MDAC came to 483 devices against 157. Whole-converter runs use 2 ns steps and the options in
 `benches/fast.spice`, and cost 70 to 100 s of CPU per simulated microsecond, most of it in the clock generator and
 the controller's bridges (about 800 of the converter's 1,070 transistors). The wall time of each bench in the whole
-CI run of the results above, from its run folder's first command to its last file (eight jobs at once, so each ran slower than it
+CI run of the results above (ef596af), from its run folder's first command to its last file (eight jobs at once, so each ran slower than it
 would alone; the command benches start several ngspice runs side by side):
 
 | Bench | Runs | Wall time of each run | All runs |
 |---|---|---|---|
-| wake | 4 corners, 2 ngspice each | 1,195 to 1,766 s | 5,731 s |
-| levels | 4 corners, 3 ngspice each | 1,175 to 1,621 s | 5,609 s |
-| settle | 4 corners in each configuration, 2 ngspice at a time | 556 to 686 s (imacyc), 266 to 317 s (mdac) | 3,590 s |
-| comp | tt, 30 mismatch samples | 52 to 122 s | 2,063 s |
-| sine | tt, 5 ngspice | 1,797 s | 1,797 s |
-| switches | 4 corners | 407 to 445 s | 1,700 s |
-| edges | 4 corners | 348 to 380 s | 1,468 s |
-| phases | 4 corners | 301 to 425 s | 1,416 s |
-| power | tt | 681 s | 681 s |
-| onehot | 4 corners | 134 to 156 s | 598 s |
-| decision | 4 corners, 2 ngspice at a time | 127 to 155 s | 568 s |
-| powerdown | ff_hot | 169 s | 169 s |
-| startup, loop, ota_op, ota_offset, controller | 4, 4, 8 (4 corners at their own supply and at 1.62 V), 30 samples, 1 | under 30 s | 287 s |
+| levels | 4 corners, 3 ngspice each | 888 to 1,086 s | 3,883 s |
+| wake | 4 corners, 2 ngspice each | 778 to 1,054 s | 3,527 s |
+| phases | 4 corners | 528 to 671 s | 2,395 s |
+| comp | tt, 30 mismatch samples | 38 to 56 s | 1,377 s |
+| switches | 4 corners | 319 to 376 s | 1,348 s |
+| sine | tt, 5 ngspice | 1,280 s | 1,280 s |
+| settle | 4 corners in each configuration, 2 ngspice at a time | 254 to 280 s (imacyc), 123 to 139 s (mdac) | 1,601 s |
+| edges | 4 corners | 151 to 227 s | 786 s |
+| power | tt | 459 s | 459 s |
+| onehot | 4 corners | 74 to 91 s | 334 s |
+| decision | 4 corners, 2 ngspice at a time | 57 to 70 s | 251 s |
+| powerdown | ff_hot | 111 s | 111 s |
+| startup, loop, ota_op, ota_offset, controller | 4, 4, 8 (4 corners at their own supply and at 1.62 V), 30 samples, 1 | under 15 s | 156 s |
 
-The whole CI run of the results above (`.ci/run` on a fresh clone of 6dac110, 8 jobs, nothing else on the
-machine) took 59 minutes of wall time and 447 CPU minutes (user 26,700 s, system 149 s), about twice the 200 CPU
-minutes it aims at (`ci_cpu_time` in `signoff/pending`). A run of c24eb05, whose circuits and figures are the
-same, took 398 CPU minutes while `make crossed` shared the machine, so two runs of the same circuits differed by
-12% in CPU time. The runs of cbcbd8f, 1c40e2a and cb87101 took 435, 392 and 486. The levels, wake and sine benches need
-about 170 simulated microseconds of the whole converter between them, which alone is 200 to 280 CPU minutes at its
-speed, and the option trials that would have cut it broke the converter's decisions (`doc/failures.rst`).
+The whole CI run of the results above (`.ci/run` on a fresh clone of ef596af, empty HOME, 8 jobs, with `make
+mismatch` running two ngspice beside it) took 40 minutes of wall time and 264 CPU minutes (user 15,730 s, system
+125 s, `/usr/bin/time -v`), still over the 200 CPU minutes it aims at (`ci_cpu_time` in `signoff/pending`). The
+whole run of 6dac110 took 447 CPU minutes; what made this one cheaper was not traced. The `phases` bench now runs with
+tighter options than the code benches and costs about three times what it did.
 
 ## Repository
 
