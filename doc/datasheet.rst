@@ -69,9 +69,9 @@ and the CMFB capacitors. The calibration coefficients live outside the analog bl
 Performance
 -----------
 
-Figures from the whole CI run on a fresh clone of commit ef596af, with the drawn
-cells simulated from their merged extraction and the other blocks from their schematics, unless a row names a
-single-bench run. Each names its bench and corner.
+Figures from the whole CI run on a fresh clone of commit f2dcfe8, whose circuits are those of ef596af (a whole
+run of ef596af gave the same figures), with the drawn cells simulated from their merged extraction and the other
+blocks from their schematics, unless a row names a single-bench run. Each names its bench and corner.
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +87,8 @@ single-bench run. Each names its bench and corner.
      -
    * - Effective bits, transistors
      - 9.46 bit, SINAD 58.7 dB
-     - tt, 32-point sine at 15/32 of the sample rate, -0.5 dBFS (``sine``)
+     - tt, 32-point sine at 15/32 of the sample rate, -0.5 dBFS (``sine``); changing any one
+       of the 32 codes by 1 LSB moves it by -0.31 to +0.13 bit
      - at least 8.8 bit
    * - Largest deviation from the end-point line
      - 1 LSB
@@ -336,7 +337,7 @@ Plots
 
 The four layout pictures in ``plots/`` are KLayout views of the drawn cells, made by ``make layout-plots``. ``plots/sine_tt.png`` and
 ``plots/levels_tt.png`` are made by ``tools/plots.py`` from the sine and levels runs of the
-whole CI run of 6dac110, whose stage and clock generator were those before this release's changes.
+whole CI run named in the performance table.
 
 .. image:: plots/sine_tt.png
 .. image:: plots/levels_tt.png

@@ -28,9 +28,10 @@ simulated from their schematics.
 ## Results
 
 The figures below come from one whole CI run (`.ci/run`, which runs `signoff run` on both configurations) on a
-fresh clone of commit ef596af, with the drawn cells simulated from their merged extraction, unless a row names a
-single-bench run (`signoff sim signoff/imacyc.toml BENCH --corner C`). Rows not met, and parts not built yet, stand
-in `signoff/pending` with their reasons; both configurations end `SIGNOFF OPEN`.
+fresh clone of commit f2dcfe8, whose circuits are those of ef596af (a whole run of ef596af gave the same figures),
+with the drawn cells simulated from their merged extraction, unless a row names a single-bench run (`signoff sim
+signoff/imacyc.toml BENCH --corner C`). Rows not met, and parts not built yet, stand in `signoff/pending` with their
+reasons; both configurations end `SIGNOFF OPEN`.
 
 | Row | Figure (bench, corner) | Verdict |
 |---|---|---|
@@ -53,7 +54,7 @@ in `signoff/pending` with their reasons; both configurations end `SIGNOFF OPEN`.
 | sampling_path, flip_around, forced_residue, switch_phases | 1.75 mV, 2.73 mV, 2.09 mV, 0 (`levels`, worst corners) | met |
 | clip_low, clip_high | 0 and 1023 at every corner (`levels`) | met |
 | active_power | 1.66 mW at tt (`power`) | met |
-| function_typical | 9.46 bit, SINAD 58.7 dB, 32-point sine at 15/32 fs, calibrated on the same transistors (`sine`, tt) | met |
+| function_typical | 9.46 bit, SINAD 58.7 dB, 32-point sine at 15/32 fs, calibrated on the same transistors (`sine`, tt); changing any one of the 32 codes by 1 LSB moves it by -0.31 to +0.13 bit | met |
 | DRC, LVS, layout fault | zero errors in Magic and KLayout, four cells matched, C2-on-B1 fault caught by LVS (`signoff/mdac.toml`) | met |
 
 The model, the calibration sequencer, its flow and their rows are not built yet (see `signoff/pending`). The
@@ -90,30 +91,29 @@ of the whole width (`make extract`, `tools/merge_fingers.py`), as their schemati
 the MDAC came to 483 devices against 157. Whole-converter runs use 2 ns steps and the options in
 `benches/fast.spice`, and cost 70 to 100 s of CPU per simulated microsecond, most of it in the clock generator and
 the controller's bridges (about 800 of the converter's 1,070 transistors). The wall time of each bench in the whole
-CI run of the results above (ef596af), from its run folder's first command to its last file (eight jobs at once, so each ran slower than it
-would alone; the command benches start several ngspice runs side by side):
+CI run of the results above (f2dcfe8), from its run folder's first command to its last file (eight jobs at once,
+so each ran slower than it would alone; the command benches start several ngspice runs side by side):
 
 | Bench | Runs | Wall time of each run | All runs |
 |---|---|---|---|
-| levels | 4 corners, 3 ngspice each | 888 to 1,086 s | 3,883 s |
-| wake | 4 corners, 2 ngspice each | 778 to 1,054 s | 3,527 s |
-| phases | 4 corners | 528 to 671 s | 2,395 s |
-| comp | tt, 30 mismatch samples | 38 to 56 s | 1,377 s |
-| switches | 4 corners | 319 to 376 s | 1,348 s |
-| sine | tt, 5 ngspice | 1,280 s | 1,280 s |
-| settle | 4 corners in each configuration, 2 ngspice at a time | 254 to 280 s (imacyc), 123 to 139 s (mdac) | 1,601 s |
-| edges | 4 corners | 151 to 227 s | 786 s |
-| power | tt | 459 s | 459 s |
-| onehot | 4 corners | 74 to 91 s | 334 s |
-| decision | 4 corners, 2 ngspice at a time | 57 to 70 s | 251 s |
-| powerdown | ff_hot | 111 s | 111 s |
-| startup, loop, ota_op, ota_offset, controller | 4, 4, 8 (4 corners at their own supply and at 1.62 V), 30 samples, 1 | under 15 s | 156 s |
+| levels | 4 corners, 3 ngspice each | 773 to 972 s | 3,414 s |
+| wake | 4 corners, 2 ngspice each | 722 to 1,011 s | 3,262 s |
+| phases | 4 corners | 374 to 503 s | 1,723 s |
+| settle | 4 corners in each configuration, 2 ngspice at a time | 249 to 268 s (imacyc), 117 to 123 s (mdac) | 1,517 s |
+| switches | 4 corners | 260 to 318 s | 1,134 s |
+| sine | tt, 5 ngspice | 1,114 s | 1,114 s |
+| comp | tt, 30 mismatch samples | 29 to 51 s | 1,091 s |
+| edges | 4 corners | 110 to 151 s | 527 s |
+| power | tt | 456 s | 456 s |
+| onehot | 4 corners | 60 to 80 s | 275 s |
+| decision | 4 corners, 2 ngspice at a time | 38 to 50 s | 186 s |
+| powerdown | ff_hot | 87 s | 87 s |
+| startup, loop, ota_op, ota_offset, controller | 4, 4, 8 (4 corners at their own supply and at 1.62 V), 30 samples, 1 | under 12 s | 142 s |
 
-The whole CI run of the results above (`.ci/run` on a fresh clone of ef596af, empty HOME, 8 jobs, with `make
-mismatch` running two ngspice beside it) took 40 minutes of wall time and 264 CPU minutes (user 15,730 s, system
-125 s, `/usr/bin/time -v`), still over the 200 CPU minutes it aims at (`ci_cpu_time` in `signoff/pending`). The
-whole run of 6dac110 took 447 CPU minutes; what made this one cheaper was not traced. The `phases` bench now runs with
-tighter options than the code benches and costs about three times what it did.
+The whole CI run of the results above (`.ci/run` on a fresh clone of f2dcfe8, empty HOME, 8 jobs, nothing else on
+the machine) took 34 minutes of wall time and 257 CPU minutes (user 15,290 s, system 130 s, `/usr/bin/time -v`),
+still over the 200 CPU minutes it aims at (`ci_cpu_time` in `signoff/pending`). The run of ef596af took 264, with
+`make mismatch` beside it, and the run of 6dac110 took 447; what made the later runs cheaper was not traced.
 
 ## Repository
 
