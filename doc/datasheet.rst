@@ -246,9 +246,9 @@ Each sample calibrates on its own forced conversions and converts the same eight
 the forced first residues come closest to the end of the OTA's range. The run below was made on commit 09931b3
 (after it only the MDAC's drawing script changed, with the same extraction), with two samples at a time beside a
 CI run; it took 55 minutes of wall time, and its CPU time was not measured. Every calibration found its records in
-range, the forced residues stayed within 771 mV of zero against the OTA's 800 mV, both ends of the range still reached codes 0 and 1023, and every sample met the
-2 LSB of the eight-level row (``levels_mismatch``, 1.14 LSB worst). The run exits 1 all the same, because the same
-bench's row ``agreement`` waits for the converter model.
+range, the forced residues stayed within 771 mV of zero against the OTA's 800 mV, both ends of the range still
+reached codes 0 and 1023, and every sample met the 2 LSB of the eight-level row (``levels_mismatch``, 1.14 LSB
+worst). The run exits 1 all the same, because the same bench's row ``agreement`` waits for the converter model.
 
 .. list-table::
    :header-rows: 1
